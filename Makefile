@@ -1,0 +1,19 @@
+# chusplit
+PYTHON ?= python3
+CORNER ?= typical
+
+.PHONY: all weights test convert clean
+all: weights cosim
+
+weights: rtl/chusplit_weights_pkg.sv
+
+rtl/chusplit_weights_pkg.sv: spice/weights.toml scripts/weights.py
+	$(PYTHON) scripts/weights.py sv spice/weights.toml $@
+
+-include rtl/rtl.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
