@@ -17,3 +17,7 @@ test: all
 
 clean:
 	rm -rf build
+
+# main job: the whole circuit at the typical corner, both halves' codes at the eight levels
+convert: all
+	signoff sim signoff/chusplit.toml convert --corner $(CORNER)

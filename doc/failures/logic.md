@@ -1,0 +1,33 @@
+# Logic: failures met
+
+## vlnggen cannot build the d_cosim library
+
+The wrapper has one 124-bit output. vlnggen copies each port declaration of Verilator's header into a four-argument macro, but a port wider than 64 bits is declared with five arguments (`VL_OUTW(&dout,123,0,4)`), so the shim does not compile: "macro VL_DATA passed 5 arguments, but takes just 4". Its bit loop also shifts a 32-bit `int`, which cannot reach the upper bits of a port of 33 to 64 bits.
+
+Fix: `make cosim` runs vlnggen's steps itself and writes the port tables, with the output as four 32-bit words, most significant word first as vlnggen orders bits. The smoke deck (tests/cases/cosim_smoke.sp) checks the bit positions through ngspice.
+
+Run: `ngspice /usr/local/share/ngspice/scripts/vlnggen` on the RTL and rtl/chusplit_cosim.v in a scratch directory.
+
+## Icarus refuses the weights package
+
+The generated package holds its tables as unpacked array parameters. Icarus 13 stops with "sorry: unpacked array parameters are not supported yet", and a packed array parameter gets the same answer.
+
+Fix: the Icarus testbench reads a copy made by tests/rtl/flat_tables.py, in which every table is a flat vector of the same name, entry 0 in the low 32 bits. chusplit_logic reads the tables through one `ifdef __ICARUS__`. Verilator and Yosys read the package as generated.
+
+Run: `iverilog -g2012` on rtl/chusplit_weights_pkg.sv with a small test module.
+
+## Flops with a reset value of 1 start at zero in Verilator
+
+Verilator is two-state and starts every flop at zero. With rst_n low from time zero, the reset synchronizer is already at its reset value, so no falling edge ever reaches the asynchronous resets behind it. track (reset value 1) and the LFSR (reset to its seed) stayed at zero until the first rising clock edge. The Verilator testbench reported 73 failures, "track 0, expected 1 in cycle 0", over the first 36 ns, and d_cosim in ngspice would start the same way.
+
+Fix: every flop now resets to zero, so the zero start is the reset state. The sequencer keeps the inverse of track, and the LFSR flops hold the state XOR the seed.
+
+Run: `make rtl-test-verilator` before the change.
+
+## False unknown outputs under Icarus
+
+`$isunknown` on the concatenation of all outputs reported unknown values while every bit printed as 0 or 1. It showed first in the planted-bug runs, after the first real failure, and a small test module reproduced it in a loop at time zero.
+
+Fix: the testbench checks the XOR reduction of the outputs against `1'bx` instead.
+
+Run: the planted-bug runs of tests/test_rtl.py with Icarus 13.
