@@ -27,29 +27,10 @@ module chusplit_logic
 );
 
   // Weight tables, 32 bits an entry
-`ifdef __ICARUS__
-  // Icarus takes no array parameters, so its copy of the package holds the
-  // tables as flat vectors under the same names
   localparam logic [32*STEPS-1:0]  STEP_TABLE  = NOMINAL_STEP;
   localparam logic [32*SHIFTS-1:0] SHIFT_TABLE = NOMINAL_SHIFT;
   localparam logic [32*STEPS-1:0]  ORDER_A_TABLE = ORDER_A;
   localparam logic [32*STEPS-1:0]  ORDER_B_TABLE = ORDER_B;
-`else
-  function automatic logic [32*STEPS-1:0] step_table(input int entry [STEPS]);
-    for (int i = 0; i < STEPS; i++)
-      step_table[32*i +: 32] = entry[i];
-  endfunction
-
-  function automatic logic [32*SHIFTS-1:0] shift_table(input int entry [SHIFTS]);
-    for (int i = 0; i < SHIFTS; i++)
-      shift_table[32*i +: 32] = entry[i];
-  endfunction
-
-  localparam logic [32*STEPS-1:0]  STEP_TABLE  = step_table(NOMINAL_STEP);
-  localparam logic [32*SHIFTS-1:0] SHIFT_TABLE = shift_table(NOMINAL_SHIFT);
-  localparam logic [32*STEPS-1:0]  ORDER_A_TABLE = step_table(ORDER_A);
-  localparam logic [32*STEPS-1:0]  ORDER_B_TABLE = step_table(ORDER_B);
-`endif
 
   // Calibration has no effect until the LMS is in
   logic unused_cal_en;

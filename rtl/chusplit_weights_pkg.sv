@@ -4,10 +4,10 @@ package chusplit_weights_pkg;
   localparam int SHIFTS = 6;
   localparam int WEIGHT_FRAC = 16;
   localparam int WEIGHT_BITS = 25;
-  // LSB times 2**WEIGHT_FRAC, step 0 first
-  localparam int NOMINAL_STEP [STEPS] = '{14680064, 8388608, 5242880, 3145728, 2097152, 1572864, 1048576, 524288, 302680, 151340, 90804, 60536, 30268};
-  localparam int NOMINAL_SHIFT [SHIFTS] = '{524288, 363216, 242144, 181608, 90804, 45402};
+  // LSB times 2**WEIGHT_FRAC, entry i at bits [32*i +: 32], step 0 first
+  localparam logic [32*STEPS-1:0] NOMINAL_STEP = {32'd30268, 32'd60536, 32'd90804, 32'd151340, 32'd302680, 32'd524288, 32'd1048576, 32'd1572864, 32'd2097152, 32'd3145728, 32'd5242880, 32'd8388608, 32'd14680064};
+  localparam logic [32*SHIFTS-1:0] NOMINAL_SHIFT = {32'd45402, 32'd90804, 32'd181608, 32'd242144, 32'd363216, 32'd524288};
   // physical step decided in each time slot
-  localparam int ORDER_A [STEPS] = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12};
-  localparam int ORDER_B [STEPS] = '{0, 2, 1, 4, 3, 5, 6, 7, 8, 9, 10, 11, 12};
+  localparam logic [32*STEPS-1:0] ORDER_A = {32'd12, 32'd11, 32'd10, 32'd9, 32'd8, 32'd7, 32'd6, 32'd5, 32'd4, 32'd3, 32'd2, 32'd1, 32'd0};
+  localparam logic [32*STEPS-1:0] ORDER_B = {32'd12, 32'd11, 32'd10, 32'd9, 32'd8, 32'd7, 32'd6, 32'd5, 32'd3, 32'd4, 32'd1, 32'd2, 32'd0};
 endpackage

@@ -51,14 +51,9 @@ rtl-lint: $(RTL_SOURCES) rtl/chusplit_cosim.v
 	$(VERILATOR) --lint-only -Wall -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM --top-module chusplit_cosim \
 	    $(RTL_SOURCES) rtl/chusplit_cosim.v
 
-# Icarus takes no array parameters, so it reads a flattened copy of the package
-build/rtl/icarus/chusplit_weights_pkg.sv: $(RTL_PACKAGE) tests/rtl/flat_tables.py
-	mkdir -p $(@D)
-	$(PYTHON) tests/rtl/flat_tables.py $< $@
-
-rtl-test-icarus: build/rtl/icarus/chusplit_weights_pkg.sv $(RTL_MODULES) $(RTL_BENCH)
-	$(IVERILOG) -g2012 -o build/rtl/icarus/tb.vvp build/rtl/icarus/chusplit_weights_pkg.sv \
-	    $(RTL_MODULES) $(RTL_BENCH)
+rtl-test-icarus: $(RTL_SOURCES) $(RTL_BENCH)
+	mkdir -p build/rtl/icarus
+	$(IVERILOG) -g2012 -o build/rtl/icarus/tb.vvp $(RTL_SOURCES) $(RTL_BENCH)
 	$(VVP) -n build/rtl/icarus/tb.vvp | tee build/rtl/icarus/tb.log
 	grep -q '^failures = 0$$' build/rtl/icarus/tb.log
 

@@ -12,7 +12,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "chusplit_weights_pkg.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_chusplit_logic.sv"
-FLAT_TABLES = ROOT / "tests" / "rtl" / "flat_tables.py"
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 MODULES = ["chusplit_lfsr.sv", "chusplit_sequencer.sv", "chusplit_sar_steps.sv",
            "chusplit_code.sv", "chusplit_logic.sv"]
@@ -31,9 +30,10 @@ def tables():
     text = PACKAGE.read_text()
     found = {}
     for name in ("NOMINAL_STEP", "NOMINAL_SHIFT", "ORDER_A", "ORDER_B"):
-        match = re.search(rf"localparam int {name} \[\w+\] = '\{{([^}}]*)\}};", text)
+        match = re.search(rf"localparam logic \[[^\]]*\] {name} = \{{([^}}]*)\}};", text)
         assert match, f"{name} missing from {PACKAGE}"
-        found[name] = [int(value) for value in match.group(1).split(",")]
+        # entry 0 is the last word of the concatenation
+        found[name] = [int(value.strip().removeprefix("32'd")) for value in reversed(match.group(1).split(","))]
     return found
 
 
@@ -247,15 +247,8 @@ PLANTED = {
 }
 
 
-@pytest.fixture(scope="module")
-def flat_package(tmp_path_factory):
-    path = tmp_path_factory.mktemp("icarus") / "chusplit_weights_pkg.sv"
-    subprocess.run([sys.executable, str(FLAT_TABLES), str(PACKAGE), str(path)], check=True)
-    return path
-
-
 @pytest.mark.parametrize("name", sorted(PLANTED))
-def test_planted_bug_fails_bench(name, flat_package, tmp_path):
+def test_planted_bug_fails_bench(name, tmp_path):
     patches, message = PLANTED[name]
     for module in MODULES:
         shutil.copy(RTL / module, tmp_path / module)
@@ -265,38 +258,9 @@ def test_planted_bug_fails_bench(name, flat_package, tmp_path):
         (tmp_path / module).write_text(text.replace(old, new))
 
     image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(flat_package),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(PACKAGE),
                     *[str(tmp_path / module) for module in MODULES], str(BENCH)], check=True)
     result = subprocess.run(["vvp", "-n", str(image), "+stop_after=1"], capture_output=True, text=True)
     assert result.returncode != 0, f"{name} passed the testbench"
     first = next(line for line in result.stdout.splitlines() if line.startswith("FAIL"))
     assert message in first, first
-
-
-# Icarus copy of the package
-
-def test_flat_tables_known_answer(tmp_path):
-    source = tmp_path / "in.sv"
-    source.write_text("package p;\n  localparam int N = 3;\n  localparam int T [N] = '{5, -2, 70000};\nendpackage\n")
-    target = tmp_path / "out.sv"
-    subprocess.run([sys.executable, str(FLAT_TABLES), str(source), str(target)], check=True)
-    assert "localparam bit [32*N-1:0] T = {32'sd70000, -32'sd2, 32'sd5};" in target.read_text()
-
-
-@pytest.mark.parametrize("text", [
-    "package p;\nendpackage\n",
-    "package p;\n  localparam int T [3] = '{5, x, 7};\nendpackage\n",
-    "package p;\n  localparam logic [3:0] T [2] = '{1, 2};\nendpackage\n",
-])
-def test_flat_tables_rejects_garbled(tmp_path, text):
-    source = tmp_path / "in.sv"
-    source.write_text(text)
-    result = subprocess.run([sys.executable, str(FLAT_TABLES), str(source), str(tmp_path / "out.sv")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-
-
-def test_flat_tables_missing_input(tmp_path):
-    result = subprocess.run([sys.executable, str(FLAT_TABLES), str(tmp_path / "none.sv"), str(tmp_path / "out.sv")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0

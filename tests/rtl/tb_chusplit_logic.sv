@@ -24,27 +24,15 @@ module tb_chusplit_logic;
 
   // Tables
   function automatic int step_weight(input int k);
-`ifdef __ICARUS__
     return NOMINAL_STEP[32*k +: 32];
-`else
-    return NOMINAL_STEP[k];
-`endif
   endfunction
 
   function automatic int shift_weight(input int i);
-`ifdef __ICARUS__
     return NOMINAL_SHIFT[32*i +: 32];
-`else
-    return NOMINAL_SHIFT[i];
-`endif
   endfunction
 
   function automatic int order(input int half, input int i);
-`ifdef __ICARUS__
     return half ? ORDER_B[32*i +: 32] : ORDER_A[32*i +: 32];
-`else
-    return half ? ORDER_B[i] : ORDER_A[i];
-`endif
   endfunction
 
   function automatic real element_weight(input int e);

@@ -12,7 +12,7 @@ Run: `ngspice /usr/local/share/ngspice/scripts/vlnggen` on the RTL and rtl/chusp
 
 The generated package holds its tables as unpacked array parameters. Icarus 13 stops with "sorry: unpacked array parameters are not supported yet", and a packed array parameter gets the same answer.
 
-Fix: the Icarus testbench reads a copy made by tests/rtl/flat_tables.py, in which every table is a flat vector of the same name, entry 0 in the low 32 bits. chusplit_logic reads the tables through one `ifdef __ICARUS__`. Verilator and Yosys read the package as generated.
+Fix: scripts/weights.py writes every table as a flat vector, entry i at bits [32*i +: 32], which Icarus, Verilator and Yosys all read as generated. (A first fix rewrote the package for Icarus alone and read it through an `ifdef`; the generator change replaced both.)
 
 Run: `iverilog -g2012` on rtl/chusplit_weights_pkg.sv with a small test module.
 
