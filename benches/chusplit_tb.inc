@@ -24,8 +24,8 @@ rcalibrate cal_src cal_en 50
 
 * logic: bridges with sub-ns delays and edges, not the 1 ns default
 * d_cosim takes each vector most significant bit first.
-.model tb_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=200p fall_delay=200p)
-.model tb_logic d_cosim(simulation="$ROOT/build/cosim/chusplit_cosim.so" delay=200p)
+.model tb_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=200p fall_delay=1p)
+.model tb_logic d_cosim(simulation="$ROOT/build/cosim/chusplit_cosim.so" delay=1p)
 .model tb_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 ain [dnb dpb dna dpa cal_en rst_n clk]
 + [l_dnb l_dpb l_dna l_dpa l_cal_en l_rst_n l_clk] tb_in

@@ -7,6 +7,10 @@ chusplit convert: whole circuit on transistors, logic in d_cosim, one settling a
 
 .options method=trap
 .save v(vdd_src) v(track) v(dout_valid)
++ v(hia0) v(hia1) v(hia2) v(hia3) v(hia4) v(hia5) v(hia6) v(hia7) v(hia8) v(hia9) v(hia10) v(hia11)
++ v(loa0) v(loa1) v(loa2) v(loa3) v(loa4) v(loa5) v(loa6) v(loa7) v(loa8) v(loa9) v(loa10) v(loa11)
++ v(hib0) v(hib1) v(hib2) v(hib3) v(hib4) v(hib5) v(hib6) v(hib7) v(hib8) v(hib9) v(hib10) v(hib11)
++ v(lob0) v(lob1) v(lob2) v(lob3) v(lob4) v(lob5) v(lob6) v(lob7) v(lob8) v(lob9) v(lob10) v(lob11)
 + v(hia13) v(hia14) v(hia15) v(hia16) v(hia17) v(hia18)
 + v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(ca7) v(ca8) v(ca9) v(ca10) v(ca11) v(ca12) v(ca13) v(ca14) v(ca15)
 + v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6) v(cb7) v(cb8) v(cb9) v(cb10) v(cb11) v(cb12) v(cb13) v(cb14) v(cb15)
@@ -48,10 +52,34 @@ repeat 6
   let bit = bit + 1
 end
 
+* drive of every step but the last just before the measured frame ends; each must
+* hold exactly one decision, or a logic event was lost on its way to the DAC
+let tsteps = sampled2 + 810n
+let steps_a_hi = vector(12)
+let steps_a_lo = vector(12)
+let steps_b_hi = vector(12)
+let steps_b_lo = vector(12)
+let bit = 0
+repeat 12
+  meas tran step_a_hi find v(hia$&bit) at=$&tsteps
+  meas tran step_a_lo find v(loa$&bit) at=$&tsteps
+  meas tran step_b_hi find v(hib$&bit) at=$&tsteps
+  meas tran step_b_lo find v(lob$&bit) at=$&tsteps
+  let steps_a_hi[bit] = step_a_hi
+  let steps_a_lo[bit] = step_a_lo
+  let steps_b_hi[bit] = step_b_hi
+  let steps_b_lo[bit] = step_b_lo
+  let bit = bit + 1
+end
+
 echo vdd $&supply > codes.txt
 echo code_a $&code_a >> codes.txt
 echo code_b $&code_b >> codes.txt
 echo shift_first $&shift_first >> codes.txt
 echo shift_second $&shift_second >> codes.txt
+echo steps_a_hi $&steps_a_hi >> codes.txt
+echo steps_a_lo $&steps_a_lo >> codes.txt
+echo steps_b_hi $&steps_b_hi >> codes.txt
+echo steps_b_lo $&steps_b_lo >> codes.txt
 .endc
 .end

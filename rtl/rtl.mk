@@ -19,29 +19,17 @@ COSIM_SHIM := $(NGSPICE_SCRIPTS)/src
 
 # d_cosim library
 #
-# These are the steps of ngspice's vlnggen, which cannot be used as it stands:
-# it turns a port wider than 32 bits into a macro call that does not compile.
-# We write the port tables ourselves, the 124-bit output as four 32-bit words,
-# most significant first as vlnggen orders bits.
+# Built with the project's own shim (rtl/cosim_shim.cpp) in place of ngspice's
+# vlnggen and its shim, because vlnggen cannot declare a port wider than 64 bits.
 cosim: $(COSIM_DIR)/chusplit_cosim.so
 
-$(COSIM_DIR)/chusplit_cosim.so: $(RTL_SOURCES) rtl/chusplit_cosim.v rtl/rtl.mk
+$(COSIM_DIR)/chusplit_cosim.so: $(RTL_SOURCES) rtl/chusplit_cosim.v rtl/cosim_shim.cpp rtl/rtl.mk
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && $(VERILATOR) --Mdir obj --prefix Vlng --cc --top-module chusplit_cosim \
-	    $(abspath $(RTL_SOURCES) rtl/chusplit_cosim.v)
-	grep -q 'VL_IN8(&din,6,0);' $(COSIM_DIR)/obj/Vlng.h
-	grep -q 'VL_OUTW(&dout,123,0,4);' $(COSIM_DIR)/obj/Vlng.h
-	test $$(grep -c 'VL_IN\|VL_OUT' $(COSIM_DIR)/obj/Vlng.h) -eq 2
-	printf 'VL_DATA(8,din,6,0)\n' > $(COSIM_DIR)/obj/inputs.h
-	printf 'VL_DATA(32,dout[3],27,0)\nVL_DATA(32,dout[2],31,0)\nVL_DATA(32,dout[1],31,0)\nVL_DATA(32,dout[0],31,0)\n' \
-	    > $(COSIM_DIR)/obj/outputs.h
-	printf '\n' > $(COSIM_DIR)/obj/inouts.h
 	cd $(COSIM_DIR) && $(VERILATOR) --Mdir obj --prefix Vlng -CFLAGS -fpic -CFLAGS -I$(COSIM_SHIM) \
 	    --cc --build --exe -j 2 --top-module chusplit_cosim \
-	    $(COSIM_SHIM)/verilator_main.cpp $(COSIM_SHIM)/verilator_shim.cpp \
-	    $(abspath $(RTL_SOURCES) rtl/chusplit_cosim.v)
-	cd $(COSIM_DIR) && $(CXX) --shared obj/verilator_shim.o obj/verilated.o obj/verilated_threads.o \
+	    $(abspath rtl/cosim_shim.cpp $(RTL_SOURCES) rtl/chusplit_cosim.v)
+	cd $(COSIM_DIR) && $(CXX) --shared obj/cosim_shim.o obj/verilated.o obj/verilated_threads.o \
 	    obj/Vlng__ALL.a -pthread -lpthread -o chusplit_cosim.so
 
 # Testbenches

@@ -10,6 +10,7 @@ FULL_SCALE_LSB = 1024
 CODE_BITS = 16
 CODE_FRAC_BITS = 4
 SHIFT_BITS = 6
+DRIVEN_STEPS = 12             # every step but the last, whose default is never driven
 RAIL_MARGIN = 0.1             # a bit must sit within 10% of vdd of a rail
 
 
@@ -67,6 +68,17 @@ def field(saved, name, count=None):
     return saved[name]
 
 
+def check_steps(saved, vdd, half):
+    """Each driven step holds exactly one decision at the end of the measured frame."""
+    high = bits(field(saved, f"steps_{half}_hi", DRIVEN_STEPS), vdd, f"steps_{half}_hi")
+    low = bits(field(saved, f"steps_{half}_lo", DRIVEN_STEPS), vdd, f"steps_{half}_lo")
+    for step, (up, down) in enumerate(zip(high, low)):
+        if up + down != 1:
+            state = "both hi and lo" if up else "neither hi nor lo"
+            raise CodeError(f"half {half.upper()} step {step} drives {state} at the end of the frame; "
+                            "a logic event did not reach the DAC")
+
+
 def convert(saved, vin):
     """Figures of one measured conversion at the differential input vin (V)."""
     vdd = field(saved, "vdd", 1)[0]
@@ -78,6 +90,8 @@ def convert(saved, vin):
     second = bits(field(saved, "shift_second", SHIFT_BITS), vdd, "shift_second")
     if first == second:
         raise CodeError("the shift code did not change between the settling and the measured conversion")
+    check_steps(saved, vdd, "a")
+    check_steps(saved, vdd, "b")
     target = vin / FULL_SCALE_V * FULL_SCALE_LSB
     worst = max(abs(code_a - target), abs(code_b - target))
     return {

@@ -14,13 +14,20 @@ def volts(number, count=16, vdd=1.8):
     return [vdd * ((word >> index) & 1) for index in range(count)]
 
 
-def saved(tmp_path, code_a, code_b, first=0b101010, second=0b010110, vdd=1.8, skip=()):
+HI_A, HI_B = 0b101100110101, 0b010011001110
+
+
+def saved(tmp_path, code_a, code_b, first=0b101010, second=0b010110, vdd=1.8, skip=(), hi_a=HI_A, lo_a=None):
     lines = {
         "vdd": [vdd],
         "code_a": volts(round(code_a * 16), vdd=vdd),
         "code_b": volts(round(code_b * 16), vdd=vdd),
         "shift_first": volts(first, 6, vdd),
         "shift_second": volts(second, 6, vdd),
+        "steps_a_hi": volts(hi_a, 12, vdd),
+        "steps_a_lo": volts(~HI_A if lo_a is None else lo_a, 12, vdd),
+        "steps_b_hi": volts(HI_B, 12, vdd),
+        "steps_b_lo": volts(~HI_B, 12, vdd),
     }
     path = tmp_path / "codes.txt"
     path.write_text("".join(f"{name} " + " ".join(f"{value:.4f}" for value in values) + "\n"
@@ -104,3 +111,14 @@ def test_short_word_fails(tmp_path):
 def test_unchanged_shift_fails(tmp_path):
     code, message = failing(saved(tmp_path, 1, 1, first=0b111000, second=0b111000))
     assert code != 0 and "shift" in message
+
+
+def test_step_without_decision_fails(tmp_path):
+    # step 2 of half A lost its hi
+    code, message = failing(saved(tmp_path, 1, 1, hi_a=HI_A & ~(1 << 2) & 0xfff))
+    assert code != 0 and "half A step 2 drives neither" in message
+
+
+def test_step_with_both_decisions_fails(tmp_path):
+    code, message = failing(saved(tmp_path, 1, 1, lo_a=(~HI_A & 0xfff) | (1 << 5)))
+    assert code != 0 and "half A step 5 drives both" in message

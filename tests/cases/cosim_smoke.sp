@@ -72,8 +72,8 @@ adrive
 + hi_a14 hi_a13 hi_a12 hi_a11 hi_a10 hi_a9 hi_a8 hi_a7 hi_a6 hi_a5 hi_a4 hi_a3 hi_a2 hi_a1 hi_a0
 + cmp_en track ]
 + chusplit_out
-.model chusplit_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=200p fall_delay=200p)
-.model chusplit_logic d_cosim(simulation="$ROOT/build/cosim/chusplit_cosim.so" delay=200p)
+.model chusplit_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=200p fall_delay=1p)
+.model chusplit_logic d_cosim(simulation="$ROOT/build/cosim/chusplit_cosim.so" delay=1p)
 .model chusplit_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 
 .control

@@ -1,0 +1,35 @@
+# Whole-circuit benches: failures met
+
+## Convert too slow with a 0.2 ns step
+
+The first convert deck ran `tran 0.2n 2.5u` with Gear integration. ngspice takes the printing step as its largest time step, so the hold phases, where nothing moves, still took 0.2 ns steps. One run took 8 min 53 s of CPU at typical.
+
+Fix: `tran 10n` with trapezoidal integration. The same level gave the same codes in 4 min 23 s. Most of what is left is device evaluation (about 170 s of matrix loading for 12 000 time points) and 30 s of subcircuit expansion of the kit's devices.
+
+Run: `signoff sim signoff/chusplit.toml convert --corner typical --at vin=0.47`, then copies of its deck with `rusage all` (tran 2n Gear 5 min 31 s, tran 2n trapezoidal 4 min 41 s, tran 10n trapezoidal 4 min 23 s).
+
+## Relaxed tolerance moved a code by 24 LSB
+
+A copy of the convert deck with `reltol=2e-3` ran in 3 min 18 s, but half B's code came out at 224.6 LSB against 200.3 LSB at the default tolerance, for an input of 200.5 LSB. The top plates float for the whole conversion, and the looser tolerance lets their charge drift.
+
+Fix: the benches keep ngspice's default tolerance.
+
+Run: the copies of the convert deck above, `codes.txt` of each.
+
+## Noise deck errors
+
+The first noise deck measured `v(xh.tp,xh.tn)`, which ngspice's measure does not read for nodes inside a subcircuit, and its `.save` lines left the noise analysis with nothing to save.
+
+Fix: the difference is formed with `let` first, and `save all` comes before the noise analyses.
+
+Run: `signoff sim signoff/chusplit.toml noise --corner typical`.
+
+## A logic event lost in d_cosim
+
+At the slow corner, half B of the convert bench came out 44.8, 30.6 and 10 LSB off at three of the eight levels, while half A stayed within 1 LSB. Its decisions, saved from a repeat of the -0.51 V run, showed step 3 (decided in B's slot 4) with neither hi nor lo for the rest of the frame, although dp had risen 0.5 ns after the strobe, exactly as in the frame before, where step 3 took it. Replaying the saved clock and comparator outputs into the logic alone set step 3 every time. So the circuit and the logic were right, and the output event was lost between the co-simulation and the DAC bridge.
+
+Cause: d_cosim sends an output straight away when it appears within its `delay` of the end of an accepted analog step, and otherwise cuts the step and sends it on the next call. The direct path loses events. It was taken rarely at typical, and often at slow, where the comparator's slower edges force short steps right after a decision. The stock shim reports an output only when it changes, so a lost bit is never sent again, and the default that should have followed was hidden behind it too. (Reporting every output on every quiet step made it worse: those reports all took the direct path, and the initial track never reached the circuit.)
+
+Fix: the d_cosim delay is 1 ps, so an output is sent directly only when it appears within 1 ps of a step's end. The bridges still give 200 ps of delay and edge. The convert bench now also saves the drive of every step but the last at the end of the measured frame, and `scripts/codes.py` fails the run when a step holds neither decision or both, so a lost event can no longer pass as a conversion error.
+
+Run: `signoff sim signoff/chusplit.toml convert --corner slow`, then a copy of the -0.51 V deck with every hi, lo, dp and dn saved, and a deck that replays the saved clock and comparator outputs into the logic alone.
