@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all weights test convert clean
+.PHONY: all weights test convert plots clean
 all: weights cosim
 
 weights: rtl/chusplit_weights_pkg.sv
@@ -21,3 +21,7 @@ clean:
 # main job: the whole circuit at the typical corner, both halves' codes at the eight levels
 convert: all
 	signoff sim signoff/chusplit.toml convert --corner $(CORNER)
+
+# datasheet plots from the last whole signoff run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/chusplit/spec

@@ -15,13 +15,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 1
      - Decisions are +1 or -1, so flipping a 1 LSB last step moves the code by 2 LSB. A half's quantization noise is then 0.58 LSB rms, the average misses 58 dB before any thermal noise, and a 0.03 LSB threshold difference between model and transistors flips a last decision.
      - serious
-     - The last weight is at most 0.5 LSB over the whole bridge range (code step 0.95 LSB at 0% parasitic, 0.77 LSB at 25%). The shift step (6 units of the LSB array) is 1.5 code steps, so the halves' code grids sit half a code step apart.
+     - The last weight is at most 0.5 LSB over the whole bridge range (code step 0.95 LSB at 0% parasitic, 0.77 LSB at 25%). The shift step is 1.5 code steps, so the LSB-array shift elements put the halves' code grids half a code step apart.
      - ``scripts/weights.py check`` and ``tests/test_weights.py``, including a failing table (``tests/cases/weights_fail.toml``); convert rows. The agree row and a model test of quantization noise wait for the model.
    * - 2
      - Step k's latch was transparent from an SR latch that still held d(k-1), so its capacitor moved on the previous decision.
      - serious
      - Each step has two set-only latches (one set by dp, one by dn), open only while its slot is active and clk is low, cleared in track. An unresolved step takes +1 at the next rising edge.
-     - RTL testbench case with d(k) opposite to d(k-1) and a late decision; convert rows.
+     - ``tests/rtl/tb_chusplit_logic.sv`` (adjacent slots deciding opposite signs 22 to 29 ns after the strobe, checked on every change of hi and lo), run by ``make rtl-test`` under Icarus and Verilator; ``tests/test_rtl.py`` plants a step that shows the previous decision and a latch left open, and both fail the testbench; convert rows, where ``scripts/codes.py`` also fails any step that ends the frame with neither or both decisions.
    * - 3
      - A standard-threshold transmission gate has a dead band at the slow corner (1.81 V of thresholds against 1.62 V of gate drive), giving about 37 dB SFDR.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - dout with 2 fractional bits spans -512 to +511.75 LSB, so +515.7 LSB wrapped to about -496.
      - moderate
      - dout saturates at its limits and dout_ovr flags it.
-     - RTL testbench case at both limits.
+     - ``tests/rtl/tb_chusplit_logic.sv`` saturation phases above +512 and below -512 LSB, and in range near both limits; ``tests/test_rtl.py`` plants a wrapping dout, which fails.
    * - 8
      - The old example table broke the plan's own conditions (last step 1.14 LSB, too little redundancy at 25% parasitic).
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The rising edge both moves the step pointer and resets the comparator. If the pointer moves first, the next step's latch sees the old dp; if dp falls first, the old latch can lose its 1. Zero-delay RTL in d_cosim sees only one order.
      - serious
      - Two set-only latches per step, enabled only while clk is low, so a stale or falling output changes nothing whichever comes first.
-     - RTL testbench case with the comparator reset both before and after the pointer moves.
+     - ``tests/rtl/tb_chusplit_logic.sv`` race phases, with the testbench comparator's reset skewed to come before the logic's edge and 3 ps and 3.5 ns after it.
    * - 11
      - An input that alternates between a few fixed levels (or a sine locked to the clock) passes the movement condition every time, so the LMS trains on a few points and fits their quantization pattern.
      - serious

@@ -21,18 +21,31 @@ chusplit is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for an industrial da
 
 Every figure below is from the schematic (no block is drawn yet) and before calibration (the LMS is not built yet, so the logic uses nominal weights). Each names the `signoff sim` run that made it, on this commit's netlists. The locked rows of the specification that are not met or not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | typical | slow | fast | bench |
+| --- | --- | --- | --- | --- | --- |
+| convert: worse half against its input, 8 levels (% FS) | at most 1 | 0.046 | 0.089 | 0.094 | convert |
+| convert_halves: xB - xA, 8 levels (LSB) | at most 4 | 0.50 | 1.38 | 1.44 | convert |
+| decide: 0.5 mV at the top plates, strobe to decision (ns) | at most 5 | | 1.041 (-40 C), 0.940 (105 C) | | decide |
+| offset: comparator sigma at the top plates, 30 samples (mV) | at most 8 | 2.17 | 2.12 | 2.33 | offset |
+| noise: one half, input-referred, estimate from .noise (LSB rms) | at most 0.35 | 0.093 | 0.075 | 0.118 | noise |
+| settle: worst step, 31 ns after the driver edge (LSB) | at most 0.25 | | 0.0006 (-40 C), 0.0029 (105 C) | | settle |
+| sample: SFDR at -1 dBFS, bin 61 of 128 (dB) | at least 68 | 92.9 | 85.4 | 81.4 | sample |
+| power: analog blocks and reference charge, 1 MS/s (uW) | at most 500 | 138.4 | | | power |
+| gate_ron_spread (own row): on-resistance spread times Cs (ns) | at most 0.25 | | 0.203 | | ron |
+| agree, calibrate, logic, reset, routed, setup_slack, hold_slack | | not built | | | |
+
+Every figure is from `signoff sim signoff/chusplit.toml BENCH --corner CORNER` on the schematic, before calibration. The stretch row for noise (0.2 LSB rms) is met at every corner.
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, Yosys with its built-in `read_slang`, GNU make, a C++ compiler and Python 3 with numpy and pytest (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict of a whole run is `SIGNOFF OPEN`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, Yosys with its built-in `read_slang`, GNU make, a C++ compiler and Python 3 with numpy, pytest and matplotlib (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict of a whole run is `SIGNOFF OPEN`.
 
 | command | what it does |
 | --- | --- |
 | `make convert` | builds the logic's d_cosim library and runs the whole circuit (both halves on transistors, logic in d_cosim under Verilator) at the typical corner at the eight levels of the convert rows, printing both halves' codes (`code_a_lsb`, `code_b_lsb`) against the input (`input_lsb`) |
 | `make test` | builds everything and runs the tests: the weight-table checker, the measurement scripts, the logic's testbenches under Icarus and Verilator, synthesis in Yosys and the d_cosim smoke deck |
 
-`make convert CORNER=slow` runs another corner. CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on `signoff/chusplit.toml` and prints `signoff/pending`.
+`make convert CORNER=slow` runs another corner, and `make plots` redraws the datasheet's plots (`doc/convert_error.png`, `doc/sample_spectrum.png`) from the last whole signoff run. CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on `signoff/chusplit.toml` and prints `signoff/pending`.
 
 ## Status
 
@@ -48,4 +61,4 @@ The whole circuit converts on transistors at every corner. Calibration is not bu
 | `scripts/` | `weights.py` (weight-table conditions and the package), `codes.py` (codes from the logic's pins), `spectrum.py` (SFDR) |
 | `signoff/` | `chusplit.toml`, the locked `chusplit.limits.toml`, `pending` |
 | `tests/` | pytest tests, `rtl/` testbench, `cases/` (inputs written here), `faults/` (planted faults) |
-| `doc/` | datasheet, design notes, `design_review.rst`, `failures/` (design failures with cause and fix) |
+| `doc/` | `datasheet.md`, `logic.md`, `design_review.rst`, `failures/` (design failures with cause and fix), plots |

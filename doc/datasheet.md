@@ -39,7 +39,29 @@ The DAC of each side has a 64-unit sampling array, range units and a bridge to a
 
 Before calibration, schematic, at the corners of the locked limits (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C; fast: ff, 1.98 V, 105 C).
 
-PERFORMANCE_TABLE
+The rows of the specification are summarised in the README. The figures below add what a designer needs beside them. Each comes from `signoff sim signoff/chusplit.toml BENCH --corner CORNER` on the schematic, and the bench that printed it is named.
+
+| quantity | typical | slow | fast | bench |
+| --- | --- | --- | --- | --- |
+| convert: worse half against its input (% FS) | 0.046 | 0.089 | 0.094 | convert |
+| convert: xB - xA (LSB) | 0.50 | 1.38 | 1.44 | convert |
+| top-plate attenuation, input to top plates | 0.825 | 0.830 | 0.818 | noise |
+| sampled kT/C noise, input-referred (uV rms) | 86.9 | 69.9 | 108.3 | noise |
+| comparator noise at the top plates (uV rms) | 165.3 | 133.5 | 208.7 | noise |
+| input-referred noise of one half (LSB rms) | 0.093 | 0.075 | 0.118 | noise |
+| comparator offset sigma, 30 samples (mV) | 2.17 | 2.12 | 2.33 | offset |
+| decision time at 0.5 mV (ns) | 0.640 | 1.041 (-40 C), 0.940 (105 C) | 0.460 | decide |
+| preamplifier gain | 8.87 | 9.66 (-40 C), 6.94 (105 C) | 8.02 | decide |
+| preamplifier input capacitance (fF) | 59.8 | 51.9 to 62.2 over the corners | | decide |
+| settling error 31 ns after the driver edge (LSB) | | 0.0006 (-40 C), 0.0029 (105 C) | | settle |
+| SFDR at -1 dBFS, 476.6 kHz (dB) | 92.9 | 85.4 | 81.4 | sample |
+| SNDR of the held samples, same record (dB) | 90.6 | 80.5 | 80.4 | sample |
+| input gate on-resistance, largest (ohm) | | 731 | | ron |
+| on-resistance spread times its capacitance (ns) | | 0.203 | | ron |
+| power from vdd, both halves, 1 MS/s (uW) | 131.3 | | | power |
+| reference power, both halves (uW) | 7.1 | | | power |
+
+The decide figures at typical and fast are printed by the same bench outside its row, which binds only the slow corner. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. They hold the sampled kT/C noise of the sampling network and the preamplifier's noise over its own band, which is narrower than the latch's integration window allows. The latch's own noise and the drivers' thermal noise in hold are left out.
 
 ## Not yet measured
 
