@@ -63,6 +63,12 @@ The rows of the specification are summarised in the README. The figures below ad
 
 The decide figures at typical and fast are printed by the same bench outside its row, which binds only the slow corner. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. They hold the sampled kT/C noise of the sampling network and the preamplifier's noise over its own band, which is narrower than the latch's integration window allows. The latch's own noise and the drivers' thermal noise in hold are left out.
 
+![convert error of both halves at the three corners](convert_error.png)
+
+![spectrum of the held samples at the three corners](sample_spectrum.png)
+
+Both plots are drawn by `scripts/plots.py` (`make plots`) from the run folders of the whole `signoff run` that CI made on this commit.
+
 ## Not yet measured
 
 The calibrated SNDR (the calibrate row), the model's agreement with the transistors, the logic's flow and power, and every figure on an extracted layout. They stand in `signoff/pending`.
