@@ -43,7 +43,6 @@ bsampled sampled 0 v = (v(xh.tp) - v(xh.tn))/v(alpha)
 + + 3*(v(xh.pa3) + v(xh.pb3)) + 2*(v(xh.pa4) + v(xh.pb4)))/64
 + + (14*(v(xh.na0) + v(xh.nb0)) + 8*(v(xh.na1) + v(xh.nb1)) + 5*(v(xh.na2) + v(xh.nb2))
 + + 3*(v(xh.na3) + v(xh.nb3)) + 2*(v(xh.na4) + v(xh.nb4)))/64
-rsampled sampled 0 1g
 
 * small-signal copy of the comparator front end
 vsmallp small_inp 0 dc {vref} ac 0.5

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -125,3 +126,21 @@ def test_small_cap_refused(tmp_path):
     result = run("check", str(small))
     assert result.returncode == 2
     assert "at least 2.0" in result.stderr
+
+
+# benches that carry numbers of the table
+
+def test_bench_constants_follow_table():
+    table = weights.load(ROOT / "spice" / "weights.toml")
+    sampling = [element for element in table["element"] if element.get("sampling")]
+    halves = [element["half"].get("U", 0) for element in sampling]
+    assert all(set(element["half"]) == {"U"} for element in sampling)
+
+    noise = (ROOT / "benches" / "noise.sp").read_text()
+    found = [int(weight) for weight in re.findall(r"(\d+)\*\(v\(xh\.pa\d\)", noise)]
+    assert found == halves
+    assert re.search(rf"\)/{2 * sum(halves)}\b", noise)
+
+    settle = (ROOT / "benches" / "settle.sp").read_text()
+    largest = weights.weights(table, 0.0)[0]
+    assert f"/ {round(largest)}\n" in settle and abs(largest - round(largest)) < 1e-9
