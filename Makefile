@@ -1,18 +1,26 @@
 # chusplit
-PYTHON ?= python3
 CORNER ?= typical
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 
 .PHONY: all weights test convert plots clean
 all: weights cosim
 
+# Python packages of requirements.txt, in a venv of the build folder so that an empty HOME serves
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 weights: rtl/chusplit_weights_pkg.sv
 
 rtl/chusplit_weights_pkg.sv: spice/weights.toml scripts/weights.py
-	$(PYTHON) scripts/weights.py sv spice/weights.toml $@
+	python3 scripts/weights.py sv spice/weights.toml $@
 
 -include rtl/rtl.mk
+-include layout/*.mk
 
-test: all
+test: all $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -23,5 +31,5 @@ convert: all
 	signoff sim signoff/chusplit.toml convert --corner $(CORNER)
 
 # datasheet plots from the last whole signoff run
-plots:
+plots: $(VENV)/installed
 	$(PYTHON) scripts/plots.py build/signoff/chusplit/spec

@@ -36,13 +36,13 @@ xh vinp vinn vref vdd 0 clk track idle
 cloadp dp 0 5f
 cloadn dn 0 5f
 
-* held charge referred to the input; the weights are the sampling halves' share of Cs (64 U)
+* held charge referred to the input; the weights are the sampling halves' share of Cs (128 H)
 valpha alpha 0 0.84
 bsampled sampled 0 v = (v(xh.tp) - v(xh.tn))/v(alpha)
-+ - (14*(v(xh.pa0) + v(xh.pb0)) + 8*(v(xh.pa1) + v(xh.pb1)) + 5*(v(xh.pa2) + v(xh.pb2))
-+ + 3*(v(xh.pa3) + v(xh.pb3)) + 2*(v(xh.pa4) + v(xh.pb4)))/64
-+ + (14*(v(xh.na0) + v(xh.nb0)) + 8*(v(xh.na1) + v(xh.nb1)) + 5*(v(xh.na2) + v(xh.nb2))
-+ + 3*(v(xh.na3) + v(xh.nb3)) + 2*(v(xh.na4) + v(xh.nb4)))/64
++ - (28*(v(xh.xcore.pa0) + v(xh.xcore.pb0)) + 16*(v(xh.xcore.pa1) + v(xh.xcore.pb1)) + 10*(v(xh.xcore.pa2) + v(xh.xcore.pb2))
++ + 6*(v(xh.xcore.pa3) + v(xh.xcore.pb3)) + 4*(v(xh.xcore.pa4) + v(xh.xcore.pb4)))/128
++ + (28*(v(xh.xcore.na0) + v(xh.xcore.nb0)) + 16*(v(xh.xcore.na1) + v(xh.xcore.nb1)) + 10*(v(xh.xcore.na2) + v(xh.xcore.nb2))
++ + 6*(v(xh.xcore.na3) + v(xh.xcore.nb3)) + 4*(v(xh.xcore.na4) + v(xh.xcore.nb4)))/128
 
 * small-signal copy of the comparator front end
 vsmallp small_inp 0 dc {vref} ac 0.5

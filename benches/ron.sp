@@ -8,27 +8,39 @@ vref vref 0 {vref}
 vinp vinp 0 dc 0.6 ac 1
 vinn vinn 0 0.6
 
-* switch held in track
+* switch held in track, top plates on vref as the top-plate gates hold them in track
+* A DC sweep has no track phase to charge top_boost, so its gate stays low here.
 vtrack track 0 {vdd}
+xtiming vinp vinn track in_on in_off wellp welln top_on top_off en vdd 0 sample_timing
+vtop_p tp vref 0
+vtop_n tn vref 0
 
-* Element 0 half a of the P side is the gate under test. A 0 V source between the
-* switch and the DAC carries the test current and the capacitance measurement.
-xsw vinp vinn track vref tp tn lp ln pa0_sw pb0 pa1 pb1 pa2 pb2 pa3 pb3 pa4 pb4
-+ na0 nb0 na1 nb1 na2 nb2 na3 nb3 na4 nb4 en vdd 0 sample_switch
-vsense pa0_sw pa0 0
-itest 0 pa0 0
-xdacp tp lp pa0 pb0 pa1 pb1 pa2 pb2 pa3 pb3 pa4 pb4 vref 0 vref 0 vref 0 vref 0 vref 0
-+ vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 0 dac
-xdacn tn ln na0 nb0 na1 nb1 na2 nb2 na3 nb3 na4 nb4 vref 0 vref 0 vref 0 vref 0 vref 0
-+ vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 0 dac
-xdrv0 0 0 en pa0 pb0 na0 nb0 vref vdd 0 dac_driver_ts strength=4
+* DAC core, driver logic of every element at mid
+* A 1 uA test current into pa0 gives the on-resistance of its input gate, and an AC
+* source on vinp gives the capacitance that it charges.
+xcore tp tn vinp vinn vref vref 0 0 in_on in_off wellp welln
++ gp_pa0 gn_pa0 gp_pb0 gn_pb0 gp_na0 gn_na0 gp_nb0 gn_nb0 gp_pa1 gn_pa1 gp_pb1 gn_pb1
++ gp_na1 gn_na1 gp_nb1 gn_nb1 gp_pa2 gn_pa2 gp_pb2 gn_pb2 gp_na2 gn_na2 gp_nb2 gn_nb2
++ gp_pa3 gn_pa3 gp_pb3 gn_pb3 gp_na3 gn_na3 gp_nb3 gn_nb3 gp_pa4 gn_pa4 gp_pb4 gn_pb4
++ gp_na4 gn_na4 gp_nb4 gn_nb4
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ dac_core
+xdrv0 0 0 en gp_pa0 gn_pa0 gp_pb0 gn_pb0 gp_na0 gn_na0 gp_nb0 gn_nb0 vdd 0 dac_driver_ts
+xdrv1 0 0 en gp_pa1 gn_pa1 gp_pb1 gn_pb1 gp_na1 gn_na1 gp_nb1 gn_nb1 vdd 0 dac_driver_ts
+xdrv2 0 0 en gp_pa2 gn_pa2 gp_pb2 gn_pb2 gp_na2 gn_na2 gp_nb2 gn_nb2 vdd 0 dac_driver_ts
+xdrv3 0 0 en gp_pa3 gn_pa3 gp_pb3 gn_pb3 gp_na3 gn_na3 gp_nb3 gn_nb3 vdd 0 dac_driver_ts
+xdrv4 0 0 en gp_pa4 gn_pa4 gp_pb4 gn_pb4 gp_na4 gn_na4 gp_nb4 gn_nb4 vdd 0 dac_driver_ts
+itest 0 xcore.pa0 0
 
 .control
 set num_threads=1
 
-* sampled capacitance of the gate at 1 MHz
+* capacitance that the gate charges at 1 MHz: element 0's a half holds 14 of the 64
+* sampling units that vinp charges. Its share of the input-gate wells comes with it,
+* so this reads about 10% above the plate alone.
 ac lin 1 1meg 1meg
-let cap_f = abs(imag(i(vsense)) / (2 * pi * 1meg * real(v(pa0) - v(tp))))
+let cap_f = abs(imag(i(vinp))) / (2 * pi * 1meg) * 14 / 64
 print cap_f
 
 * on-resistance from +-1 uA into the bottom plate, which cancels any leakage
@@ -36,7 +48,7 @@ alter itest dc = 1u
 dc vinp 0 1.2 0.01
 alter itest dc = -1u
 dc vinp 0 1.2 0.01
-let ron = (dc1.v(pa0) - dc2.v(pa0)) / 2u
+let ron = (dc1.v(xcore.pa0) - dc2.v(xcore.pa0)) / 2u
 let ron_max_ohm = vecmax(ron)
 let ron_min_ohm = vecmin(ron)
 let tau_spread_ns = (ron_max_ohm - ron_min_ohm) * ac1.cap_f * 1e9

@@ -19,26 +19,31 @@ rinn vinn_src vinn 50
 vtrack track_src 0 pulse(0 {vdd} 0 0.3n 0.3n 187.2n 1u)
 rtrack track_src track 100
 
-* sampling network: switch, both DAC sides, sampling-element drivers
+* sampling network: switch timing, top-plate booster, DAC core, sampling-element driver logic
 * Decision inputs stay low, so the drivers take the sampling array to mid after
-* each sampling instant. The other bottom plates sit at mid (a on vref, b on vss),
-* where their own drivers would hold them.
+* each sampling instant. The other elements' output stages get their gates from the
+* rails and hold their plates at mid (a on vref, b on vss), where their own logic
+* would hold them.
 * The preamplifier is left off the top plates on purpose. Its input pair goes from
 * saturation to cut-off over the held swing, and that capacitance bends the held
 * voltage by about 2% at full scale (58 dB SFDR at typical). Both plates carry the
 * same load at every balance point, so it never moves a decision, and the record
 * would only show a readout error.
-xsw vinp vinn track vref tp tn lp ln pa0 pb0 pa1 pb1 pa2 pb2 pa3 pb3 pa4 pb4 na0 nb0 na1
-+ nb1 na2 nb2 na3 nb3 na4 nb4 en vdd 0 sample_switch
-xdacp tp lp pa0 pb0 pa1 pb1 pa2 pb2 pa3 pb3 pa4 pb4 vref 0 vref 0 vref 0 vref 0 vref 0
-+ vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 0 dac
-xdacn tn ln na0 nb0 na1 nb1 na2 nb2 na3 nb3 na4 nb4 vref 0 vref 0 vref 0 vref 0 vref 0
-+ vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 0 dac
-xdrv0 0 0 en pa0 pb0 na0 nb0 vref vdd 0 dac_driver_ts strength=4
-xdrv1 0 0 en pa1 pb1 na1 nb1 vref vdd 0 dac_driver_ts strength=2
-xdrv2 0 0 en pa2 pb2 na2 nb2 vref vdd 0 dac_driver_ts strength=2
-xdrv3 0 0 en pa3 pb3 na3 nb3 vref vdd 0 dac_driver_ts strength=1
-xdrv4 0 0 en pa4 pb4 na4 nb4 vref vdd 0 dac_driver_ts strength=1
+xtiming vinp vinn track in_on in_off wellp welln top_on top_off en vdd 0 sample_timing
+xboost top_on top_off vref top_gate vdd 0 top_boost
+xcore tp tn vinp vinn vref vref 0 top_gate in_on in_off wellp welln
++ gp_pa0 gn_pa0 gp_pb0 gn_pb0 gp_na0 gn_na0 gp_nb0 gn_nb0 gp_pa1 gn_pa1 gp_pb1 gn_pb1
++ gp_na1 gn_na1 gp_nb1 gn_nb1 gp_pa2 gn_pa2 gp_pb2 gn_pb2 gp_na2 gn_na2 gp_nb2 gn_nb2
++ gp_pa3 gn_pa3 gp_pb3 gn_pb3 gp_na3 gn_na3 gp_nb3 gn_nb3 gp_pa4 gn_pa4 gp_pb4 gn_pb4
++ gp_na4 gn_na4 gp_nb4 gn_nb4
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ dac_core
+xdrv0 0 0 en gp_pa0 gn_pa0 gp_pb0 gn_pb0 gp_na0 gn_na0 gp_nb0 gn_nb0 vdd 0 dac_driver_ts
+xdrv1 0 0 en gp_pa1 gn_pa1 gp_pb1 gn_pb1 gp_na1 gn_na1 gp_nb1 gn_nb1 vdd 0 dac_driver_ts
+xdrv2 0 0 en gp_pa2 gn_pa2 gp_pb2 gn_pb2 gp_na2 gn_na2 gp_nb2 gn_nb2 vdd 0 dac_driver_ts
+xdrv3 0 0 en gp_pa3 gn_pa3 gp_pb3 gn_pb3 gp_na3 gn_na3 gp_nb3 gn_nb3 vdd 0 dac_driver_ts
+xdrv4 0 0 en gp_pa4 gn_pa4 gp_pb4 gn_pb4 gp_na4 gn_na4 gp_nb4 gn_nb4 vdd 0 dac_driver_ts
 xdecap vref 0 vref_decap
 cwire_tp tp 0 5f
 cwire_tn tn 0 5f

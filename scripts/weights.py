@@ -19,6 +19,8 @@ MAX_CODE_STEP_LSB = 1.0
 MAX_SHIFT_LSB = 24
 MIN_SHIFT_LEVELS = 64
 PARASITIC_ENDS = (0.0, 0.25)
+CAP_CORNERS = ("low", "nom", "high")
+MAX_CORNER_DRIFT_LSB = 0.25   # sum of |weight change| from nominal at a cap corner
 WEIGHT_FRAC_BITS = 16
 
 
@@ -140,6 +142,35 @@ def check(table, parasitic, mim=None):
     return failures
 
 
+def corner_drift(table, parasitic, corners=None):
+    """Largest sum over elements of |weight at a cap corner - nominal weight|, in LSB, and its corner.
+
+    The logic uses the nominal weights, so this bounds the code error that the kit's
+    edge term alone can make before calibration.
+    """
+    corners = corners or {name: kit_mim(name) for name in CAP_CORNERS}
+    nominal = weights(table, parasitic, corners["nom"])
+    worst = (0.0, "nom")
+    for name, mim in corners.items():
+        drift = sum(abs(a - b) for a, b in zip(weights(table, parasitic, mim), nominal))
+        worst = max(worst, (drift, name))
+    return worst
+
+
+def failures_everywhere(table):
+    """Every failing condition at both parasitic ends and every cap corner, and the drift bound."""
+    found = []
+    corners = {name: kit_mim(name) for name in CAP_CORNERS}
+    for p in PARASITIC_ENDS:
+        for name, mim in corners.items():
+            found += [f"at {p:.0%} bridge parasitic, cap {name}: {failure}" for failure in check(table, p, mim)]
+        drift, name = corner_drift(table, p, corners)
+        if drift > MAX_CORNER_DRIFT_LSB:
+            found.append(f"at {p:.0%} bridge parasitic: the weights move by {drift:.2f} LSB in all at cap {name}, "
+                         f"above {MAX_CORNER_DRIFT_LSB}")
+    return found
+
+
 def report(table, mim=None):
     lines = []
     columns = [*PARASITIC_ENDS, table["bridge"].get("lsb_parasitic", 0.0)]
@@ -154,6 +185,10 @@ def report(table, mim=None):
                      f"{len(levels)} shift levels to {max(map(abs, levels)):.2f}, "
                      f"redundancy a {min(redundancy(steps, table['orders']['a'])[:EARLY_STEPS]):.2f}, "
                      f"b {min(redundancy(steps, table['orders']['b'])[:EARLY_STEPS]):.2f} in the first {EARLY_STEPS}")
+    if mim is None:
+        for p in PARASITIC_ENDS:
+            drift, name = corner_drift(table, p)
+            lines.append(f"at {p:.0%}: weights move by {drift:.3f} LSB in all at the worst cap corner ({name})")
     return "\n".join(lines)
 
 
@@ -196,11 +231,10 @@ def main(argv=None):
             Path(args.output).write_text(package(table, args.table))
             return 0
         print(report(table))
-        failed = False
-        for p in PARASITIC_ENDS:
-            for failure in check(table, p):
-                print(f"FAIL at {p:.0%} bridge parasitic: {failure}")
-                failed = True
+        failures = failures_everywhere(table)
+        for failure in failures:
+            print(f"FAIL {failure}")
+        failed = bool(failures)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

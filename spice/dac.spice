@@ -7,89 +7,157 @@
 * nodes, so bottom-plate parasitics never load the LSB node. The bridge is turned
 * the other way: its met3 plate is on the MSB node.
 
-* element 0 (d0, sampling), each half 14 U
-xca0_1 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_2 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_3 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_4 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_5 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_6 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_7 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_8 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_9 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_10 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_11 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_12 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_13 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca0_14 top a0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_1 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_2 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_3 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_4 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_5 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_6 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_7 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_8 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_9 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_10 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_11 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_12 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_13 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb0_14 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 0 (d0, sampling), each half 28 H
+xca0_1 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_2 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_3 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_4 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_5 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_6 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_7 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_8 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_9 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_10 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_11 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_12 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_13 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_14 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_15 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_16 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_17 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_18 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_19 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_20 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_21 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_22 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_23 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_24 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_25 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_26 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_27 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca0_28 top a0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_1 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_2 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_3 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_4 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_5 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_6 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_7 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_8 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_9 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_10 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_11 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_12 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_13 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_14 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_15 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_16 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_17 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_18 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_19 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_20 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_21 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_22 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_23 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_24 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_25 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_26 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_27 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb0_28 top b0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 1 (d1, sampling), each half 8 U
-xca1_1 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_2 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_3 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_4 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_5 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_6 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_7 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca1_8 top a1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_1 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_2 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_3 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_4 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_5 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_6 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_7 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb1_8 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 1 (d1, sampling), each half 16 H
+xca1_1 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_2 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_3 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_4 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_5 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_6 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_7 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_8 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_9 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_10 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_11 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_12 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_13 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_14 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_15 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca1_16 top a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_1 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_2 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_3 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_4 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_5 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_6 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_7 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_8 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_9 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_10 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_11 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_12 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_13 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_14 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_15 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb1_16 top b1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 2 (d2, sampling), each half 5 U
-xca2_1 top a2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca2_2 top a2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca2_3 top a2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca2_4 top a2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca2_5 top a2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb2_1 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb2_2 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb2_3 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb2_4 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb2_5 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 2 (d2, sampling), each half 10 H
+xca2_1 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_2 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_3 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_4 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_5 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_6 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_7 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_8 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_9 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca2_10 top a2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_1 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_2 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_3 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_4 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_5 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_6 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_7 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_8 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_9 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb2_10 top b2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 3 (d3, sampling), each half 3 U
-xca3_1 top a3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca3_2 top a3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca3_3 top a3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb3_1 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb3_2 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb3_3 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 3 (d3, sampling), each half 6 H
+xca3_1 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca3_2 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca3_3 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca3_4 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca3_5 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca3_6 top a3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_1 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_2 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_3 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_4 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_5 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb3_6 top b3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 4 (d4, sampling), each half 2 U
-xca4_1 top a4 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xca4_2 top a4 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb4_1 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb4_2 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 4 (d4, sampling), each half 4 H
+xca4_1 top a4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca4_2 top a4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca4_3 top a4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca4_4 top a4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb4_1 top b4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb4_2 top b4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb4_3 top b4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb4_4 top b4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 5 (d5, range), each half 1 U, 1 H
-xca5_1 top a5 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 5 (d5, range), each half 3 H
+xca5_1 top a5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xca5_2 top a5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb5_1 top b5 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+xca5_3 top a5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb5_1 top b5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcb5_2 top b5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb5_3 top b5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
-* element 6 (d6, range), each half 1 U
-xca6_1 top a6 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
-xcb6_1 top b6 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=2.0
+* element 6 (d6, range), each half 2 H
+xca6_1 top a6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xca6_2 top a6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb6_1 top b6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcb6_2 top b6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * element 7 (d7, range), each half 1 H
 xca7_1 top a7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0

@@ -114,12 +114,12 @@ def test_netlist_agrees_with_table(netlist, table):
 
 
 def test_unit_counts_add_up(netlist, table):
-    # 64 sampling units a side make Cs
+    # 128 H units a side make Cs
     _, body = subckt(netlist, "dac")
-    units = [w for w in body if MIM in w and w[1] == "top" and "w=4.15" in w]
-    assert len(units) == 68
+    units = [w for w in body if MIM in w and w[1] == "top" and "w=2.0" in w and "l=2.0" in w]
+    assert len(units) == 142
     sampling = [w for w in units if w[2] in {f"{h}{k}" for k in range(5) for h in "ab"}]
-    assert len(sampling) == 64
+    assert len(sampling) == 128
 
 
 def drop_first(netlist, pattern):

@@ -99,6 +99,24 @@ def test_shift_step_multiple_of_code_step():
     assert any("a multiple" in failure for failure in failures), failures
 
 
+def test_mixed_units_fail_at_cap_corner():
+    # 4.15 x 2 um units against 2 x 2 um halves: the H-based weights move about 2%
+    result = run("check", str(CASES / "weights_mixed_units.toml"))
+    assert result.returncode == 1
+    assert "cap low" in result.stdout
+    drift, corner = weights.corner_drift(weights.load(CASES / "weights_mixed_units.toml"), 0.25)
+    assert corner == "low" and drift == pytest.approx(0.92, abs=0.02)
+
+
+def test_corner_drift_known():
+    table = weights.load(ROOT / "spice" / "weights.toml")
+    same = {"nom": AREA_ONLY, "low": AREA_ONLY, "high": AREA_ONLY}
+    assert weights.corner_drift(table, 0.0, same) == (0.0, "nom")
+    # all H but the T capacitors, so only the bridge and s5 move
+    drift, _ = weights.corner_drift(table, 0.0)
+    assert 0.01 < drift < 0.1
+
+
 def test_too_few_shift_levels():
     table = weights.load(ROOT / "spice" / "weights.toml")
     table["element"] = table["element"][:-1]
@@ -133,11 +151,11 @@ def test_small_cap_refused(tmp_path):
 def test_bench_constants_follow_table():
     table = weights.load(ROOT / "spice" / "weights.toml")
     sampling = [element for element in table["element"] if element.get("sampling")]
-    halves = [element["half"].get("U", 0) for element in sampling]
-    assert all(set(element["half"]) == {"U"} for element in sampling)
+    halves = [element["half"].get("H", 0) for element in sampling]
+    assert all(set(element["half"]) == {"H"} for element in sampling)
 
     noise = (ROOT / "benches" / "noise.sp").read_text()
-    found = [int(weight) for weight in re.findall(r"(\d+)\*\(v\(xh\.pa\d\)", noise)]
+    found = [int(weight) for weight in re.findall(r"(\d+)\*\(v\(xh\.xcore\.pa\d\)", noise)]
     assert found == halves
     assert re.search(rf"\)/{2 * sum(halves)}\b", noise)
 
