@@ -3,8 +3,12 @@ CORNER ?= typical
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all weights test convert plots clean
-all: weights cosim
+.PHONY: all weights test convert plots clean layouts layout-plots
+all: weights cosim layouts
+
+# drawn cells: each layout/*.mk adds its GDS to layouts and its picture to layout-plots
+layouts:
+layout-plots:
 
 # Python packages of requirements.txt, in a venv of the build folder so that an empty HOME serves
 $(VENV)/installed: requirements.txt

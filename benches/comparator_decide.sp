@@ -1,4 +1,4 @@
-chusplit decide: preamp and StrongARM, 0.5 mV at the top plates after a large opposite input
+chusplit comparator alone: preamp and StrongARM, 0.5 mV at the top plates after a large opposite input
 
 * Each polarity is measured on the strobe right after a strobe of about 0.8 V of the
 * opposite sign, so the preamplifier's recovery and any memory in the latch are included.
