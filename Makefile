@@ -3,8 +3,8 @@ CORNER ?= typical
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all weights test convert plots clean layouts layout-plots
-all: weights cosim layouts
+.PHONY: all weights test convert plots clean layouts layout-plots crossings mismatch
+all: weights cosim replay layouts
 
 # drawn cells: each layout/*.mk adds its GDS to layouts and its picture to layout-plots
 layouts:
@@ -37,3 +37,20 @@ convert: all
 # datasheet plots from the last whole signoff run
 plots: $(VENV)/installed
 	$(PYTHON) scripts/plots.py build/signoff/chusplit/spec
+
+# Sweeps outside CI, whose tables are committed in doc/. A run that misses a row still
+# writes its table, misses included.
+JOBS ?= 4
+REVISION = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ", with uncommitted changes")
+CROSSING_BENCHES := convert decide noise settle sample ron hold core_weights
+
+crossings: all $(VENV)/installed
+	-signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/sweeps/crossings
+	$(PYTHON) scripts/sweeps.py crossings build/sweeps/crossings/spec doc/crossings.md \
+	    --config benches/sweeps/crossings.toml \
+	    --source "signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) on commit $(REVISION)"
+
+mismatch: all $(VENV)/installed
+	-signoff sim benches/sweeps/mismatch.toml convert -j $(JOBS) --out build/sweeps/mismatch
+	$(PYTHON) scripts/sweeps.py mismatch build/sweeps/mismatch/spec doc/mismatch.md \
+	    --source "signoff sim benches/sweeps/mismatch.toml convert on commit $(REVISION)"

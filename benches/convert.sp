@@ -6,7 +6,14 @@ chusplit convert: whole circuit on transistors, logic in d_cosim, one settling a
 .param vin=0.47 vamp=0 fin=1k
 
 .options method=trap
+* ngspice cuts its truncation-error tolerance to 1 when XSPICE devices are present;
+* xtrtol=7 restores the default, and KLU replaces the sparse solver. Together they
+* take a run to about half its CPU, with the same decisions at every level of every
+* corner (a run of all 24 with and without them). KLU breaks .noise, so only the
+* transient decks use it.
+.options xtrtol=7 klu
 .save v(vdd_src) v(track) v(dout_valid)
++ v(clk) v(rst_n) v(cal_en) v(dpa) v(dna) v(dpb) v(dnb)
 + v(hia0) v(hia1) v(hia2) v(hia3) v(hia4) v(hia5) v(hia6) v(hia7) v(hia8) v(hia9) v(hia10) v(hia11)
 + v(loa0) v(loa1) v(loa2) v(loa3) v(loa4) v(loa5) v(loa6) v(loa7) v(loa8) v(loa9) v(loa10) v(loa11)
 + v(hib0) v(hib1) v(hib2) v(hib3) v(hib4) v(hib5) v(hib6) v(hib7) v(hib8) v(hib9) v(hib10) v(hib11)
@@ -73,6 +80,7 @@ repeat 12
 end
 
 echo vdd $&supply > codes.txt
+echo times $&tcode $&tshift1 $&tshift2 $&tsteps >> codes.txt
 echo code_a $&code_a >> codes.txt
 echo code_b $&code_b >> codes.txt
 echo shift_first $&shift_first >> codes.txt
@@ -81,5 +89,10 @@ echo steps_a_hi $&steps_a_hi >> codes.txt
 echo steps_a_lo $&steps_a_lo >> codes.txt
 echo steps_b_hi $&steps_b_hi >> codes.txt
 echo steps_b_lo $&steps_b_lo >> codes.txt
+
+* the logic's inputs, which scripts/replay.py plays into the RTL alone
+set wr_singlescale
+set wr_vecnames
+wrdata inputs.txt v(clk) v(rst_n) v(cal_en) v(dpa) v(dna) v(dpb) v(dnb)
 .endc
 .end

@@ -6,8 +6,11 @@ chusplit noise: one half, input-referred, sampled kT/C plus comparator, an estim
 *   sampled noise: the half in track, output is the charge that the top plates will hold,
 *   referred to the input (top-plate voltage over the attenuation, less the weighted bottom plates)
 *   comparator: the preamplifier with a latch in reset as its load, integrated over its own band,
-*   which is narrower than the latch's integration window allows
-* Left out: the latch's own noise and the thermal noise of the drivers in hold.
+*   which is narrower than the latch's integration window allows, and the latch's input pair at
+*   the start of its evaluation, integrated over a 50 ps window and referred through the
+*   preamplifier's gain
+* The latch window is shorter than the 65 to 150 ps that the comparator bench measures over the
+* corners, so the latch term is an upper bound. Left out: the drivers' thermal noise in hold.
 
 .param lsb = {2.4/1024}
 
@@ -50,6 +53,19 @@ vsmalln small_inn 0 dc {vref} ac 0.5 180
 xsmallpre small_inp small_inn small_outp small_outn vdd 0 preamp
 xsmalllat small_outp small_outn vdd 0 small_dp small_dn vdd 0 strongarm
 
+* copy of the latch's input pair (2/0.3 on a 2/0.15 tail, as in strongarm) at the start of its
+* evaluation: tail on, drains still at vdd, gates at the preamplifier's output common mode; the
+* current-controlled sources read the drain currents without adding noise
+vlatch_cm latch_cm 0 dc 1.3
+vlatch_in latch_inp latch_cm dc 0 ac 1
+xcopy_p copy_dp latch_inp copy_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_n copy_dn latch_cm copy_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_tail copy_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsense_p vdd copy_dp 0
+vsense_n vdd copy_dn 0
+hsense_p copy_ip 0 vsense_p 1k
+hsense_n copy_in 0 vsense_n 1k
+
 .options sparse
 .save v(xh.tp) v(xh.tn) v(small_outp) v(small_outn) v(sampled)
 
@@ -65,6 +81,11 @@ let alpha = (held1 - held2)/0.6
 echo alpha = $&alpha
 set alpha_value = "$&alpha"
 
+* latch copy biased at the preamplifier's output common mode
+op
+let output_cm = v(small_outp)
+alter vlatch_cm dc = $&output_cm
+
 * comparator gain
 ac dec 10 1e3 1e10
 let gain = mag(v(small_outp,small_outn))
@@ -79,10 +100,27 @@ setplot noise2
 let sampled_uv = 1e6*onoise_total
 echo sampled_uv = $&sampled_uv
 
-* comparator noise at the top plates
+* preamplifier noise at the top plates
 noise v(small_outp,small_outn) vsmallp dec 10 1e3 1e11
 setplot noise4
-let comparator_uv = 1e6*onoise_total/$gain_value
+let preamp_uv = 1e6*onoise_total/$gain_value
+
+* latch input pair noise over its window, at the top plates
+noise v(copy_ip,copy_in) vlatch_in dec 20 1e6 1e12
+setplot noise5
+let window_s = 50p
+let points = length(frequency)
+let bin_width = frequency[1,points-1] - frequency[0,points-2]
+let bin_center = (frequency[1,points-1] + frequency[0,points-2])/2
+let bin_psd = (inoise_spectrum[1,points-1]^2 + inoise_spectrum[0,points-2]^2)/2
+let window_arg = pi*bin_center*window_s
+let window = (sin(window_arg)/window_arg)^2
+let latch_input_uv = 1e6*sqrt(mean(bin_psd*bin_width*window)*(points-1))
+let latch_uv = latch_input_uv/$gain_value
+let comparator_uv = sqrt(noise4.preamp_uv^2 + latch_uv^2)
+echo preamp_uv = $&noise4.preamp_uv
+echo latch_input_uv = $&latch_input_uv
+echo latch_uv = $&latch_uv
 
 let input_uv = sqrt(noise2.sampled_uv^2 + (comparator_uv/$alpha_value)^2)
 let noise_lsb = 1e-6*input_uv/2.34375e-3

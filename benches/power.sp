@@ -1,4 +1,4 @@
-chusplit power: whole circuit on transistors at 1 MS/s, supply and reference power over four conversions
+chusplit power: whole circuit on transistors at 1 MS/s, supply and reference power over two conversions
 .include ../spice/sar_half.spice
 .include ../spice/chusplit.spice
 .include chusplit_tb.inc
@@ -7,17 +7,19 @@ chusplit power: whole circuit on transistors at 1 MS/s, supply and reference pow
 .param vin=0 vamp=2.0 fin=97.65625k
 
 .options method=trap
+* the convert bench's solver settings, which it shows leave every decision as it was
+.options xtrtol=7 klu
 .save v(track) i(vsupply) i(vreference) v(vdd_src) v(vref_src)
 
 .control
 set num_threads=1
-tran 10n 5.5u
+tran 10n 3.5u
 
-* four whole frames after the first conversion
+* two whole frames after the first conversion
 meas tran supply find v(vdd_src) at=1u
 let level = supply/2
 meas tran start when v(track)=$&level rise=2
-meas tran stop when v(track)=$&level rise=6
+meas tran stop when v(track)=$&level rise=4
 meas tran vdd_charge integ i(vsupply) from=$&start to=$&stop
 meas tran vref_charge integ i(vreference) from=$&start to=$&stop
 meas tran reference find v(vref_src) at=1u

@@ -15,7 +15,7 @@ RTL_BENCH := tests/rtl/tb_chusplit_logic.sv
 COSIM_DIR := build/cosim
 COSIM_SHIM := $(NGSPICE_SCRIPTS)/src
 
-.PHONY: cosim rtl-test rtl-lint rtl-test-icarus rtl-test-verilator rtl-synth
+.PHONY: cosim replay rtl-test rtl-lint rtl-test-icarus rtl-test-verilator rtl-synth
 
 # d_cosim library
 #
@@ -31,6 +31,14 @@ $(COSIM_DIR)/chusplit_cosim.so: $(RTL_SOURCES) rtl/chusplit_cosim.v rtl/cosim_sh
 	    $(abspath rtl/cosim_shim.cpp $(RTL_SOURCES) rtl/chusplit_cosim.v)
 	cd $(COSIM_DIR) && $(CXX) --shared obj/cosim_shim.o obj/verilated.o obj/verilated_threads.o \
 	    obj/Vlng__ALL.a -pthread -lpthread -o chusplit_cosim.so
+
+# The logic alone under Icarus, replaying a transistor run's logic inputs
+# (scripts/replay.py, after every convert run)
+replay: build/replay/logic_replay.vvp
+
+build/replay/logic_replay.vvp: $(RTL_SOURCES) rtl/chusplit_cosim.v benches/logic_replay.sv
+	mkdir -p build/replay
+	$(IVERILOG) -g2012 -s logic_replay -o $@ $(RTL_SOURCES) rtl/chusplit_cosim.v benches/logic_replay.sv
 
 # Testbenches
 rtl-test: rtl-lint rtl-test-icarus rtl-test-verilator
