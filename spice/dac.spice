@@ -297,51 +297,4 @@ xcbridge_4 lsb top sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcbridge_5 lsb top sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcbridge_6 lsb top sky130_fd_pr__cap_mim_m3_1 w=2.0 l=3.075
 
-* estimated wire loads, no layout yet
-* The LSB node carries 3% of its array (28.6 fF at typical) as the weight table
-* assumes: 27.9 fF of wire here plus 0.7 fF of reset-gate junction and
-* overlap in the sample switch.
-cwire_lsb lsb vss 27.9f
-* top plates of the MSB array and their via stacks
-cwire_top top vss 20f
-* bottom plates: 1 fF of route plus 3% of the plate for met3 over substrate
-cwire_a0 a0 vss 8.8f
-cwire_b0 b0 vss 8.8f
-cwire_a1 a1 vss 5.4f
-cwire_b1 b1 vss 5.4f
-cwire_a2 a2 vss 3.8f
-cwire_b2 b2 vss 3.8f
-cwire_a3 a3 vss 2.7f
-cwire_b3 b3 vss 2.7f
-cwire_a4 a4 vss 2.1f
-cwire_b4 b4 vss 2.1f
-cwire_a5 a5 vss 1.8f
-cwire_b5 b5 vss 1.8f
-cwire_a6 a6 vss 1.6f
-cwire_b6 b6 vss 1.6f
-cwire_a7 a7 vss 1.3f
-cwire_b7 b7 vss 1.3f
-cwire_a8 a8 vss 3.8f
-cwire_b8 b8 vss 3.8f
-cwire_a9 a9 vss 2.4f
-cwire_b9 b9 vss 2.4f
-cwire_a10 a10 vss 1.8f
-cwire_b10 b10 vss 1.8f
-cwire_a11 a11 vss 1.6f
-cwire_b11 b11 vss 1.6f
-cwire_a12 a12 vss 1.3f
-cwire_b12 b12 vss 1.3f
-cwire_a13 a13 vss 1.3f
-cwire_b13 b13 vss 1.3f
-cwire_a14 a14 vss 4.3f
-cwire_b14 b14 vss 4.3f
-cwire_a15 a15 vss 3.2f
-cwire_b15 b15 vss 3.2f
-cwire_a16 a16 vss 2.7f
-cwire_b16 b16 vss 2.7f
-cwire_a17 a17 vss 1.8f
-cwire_b17 b17 vss 1.8f
-cwire_a18 a18 vss 1.4f
-cwire_b18 b18 vss 1.4f
-
 .ends dac

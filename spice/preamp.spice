@@ -30,10 +30,4 @@ xrloadn vdd outn vss sky130_fd_pr__res_high_po_0p35 l=35
 * about pi/2 times the pole, 90 MHz at typical and 67 to 113 MHz over the corners.
 xcband outp outn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* estimated wire loads
-cwoutp outp vss 3f
-cwoutn outn vss 3f
-cwtail tail vss 2f
-cwbias bias vss 2f
-
 .ends preamp

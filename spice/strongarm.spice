@@ -40,15 +40,6 @@ xrstnn noden strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 xdrvp dp outp vdd vss strongarm_inv wn=1 wp=0.42
 xdrvn dn outn vdd vss strongarm_inv wn=1 wp=0.42
 
-* estimated wire loads
-cwoutp outp vss 1f
-cwoutn outn vss 1f
-cwnodep nodep vss 1f
-cwnoden noden vss 1f
-cwstrobe strobe vss 3f
-cwdp dp vss 5f
-cwdn dn vss 5f
-
 .ends strongarm
 
 .subckt strongarm_inv out in vdd vss wn=0.42 wp=0.84
