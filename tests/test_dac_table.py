@@ -14,19 +14,6 @@ TABLE = ROOT / "spice" / "weights.toml"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PINS = ["top", "lsb"] + [f"{half}{k}" for k in range(19) for half in "ab"] + ["vss"]
 
-# The reset gate in the sample switch adds 0.7 fF of junction and overlap to the LSB
-# node (AC run of the switch in hold, typical). The dac's wire estimate carries the rest.
-RESET_GATE_F = 0.7e-15
-LOAD_TOLERANCE = 0.05
-
-
-def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.lower())
-    if not match:
-        raise ValueError(f"not a capacitance: {text}")
-    return float(match[1]) * scale.get(match[2], 1.0)
-
 
 def subckt(text, name):
     """Pins and card lines of one subcircuit, continuation lines joined."""
@@ -51,18 +38,16 @@ def subckt(text, name):
     raise AssertionError(f"no subcircuit {name}")
 
 
-def problems(text, table, mim=None):
+def problems(text, table):
     """Every way in which the dac netlist differs from the weight table; empty when it agrees."""
-    mim = mim or weights.kit_mim()
     found = []
     pins, body = subckt(text, "dac")
     if pins != PINS:
         found.append(f"pins are {' '.join(pins)}")
     sizes = {tuple(size): name for name, size in table["caps"].items()}
 
-    # capacitors by (c0, c1) and kind
+    # capacitors by (c0, c1) and kind; the drawn core brings the wiring, so no ideal capacitor
     groups = {}
-    loads = Counter()
     for words in body:
         if words[0].lower().startswith("x") and MIM in words:
             c0, c1 = words[1], words[2]
@@ -75,9 +60,7 @@ def problems(text, table, mim=None):
                 continue
             groups.setdefault((c0, c1), Counter())[kind] += 1
         elif words[0].lower().startswith("c"):
-            for node in words[1:3]:
-                if node != "vss":
-                    loads[node] += value(words[3])
+            found.append(f"{words[0]} is an ideal capacitor in a drawn block")
 
     expected = {}
     for k, element in enumerate(table["element"]):
@@ -89,13 +72,6 @@ def problems(text, table, mim=None):
         if groups.get(key, Counter()) != expected.get(key, Counter()):
             found.append(f"c0 {key[0]}, c1 {key[1]}: {dict(groups.get(key, {}))} against {dict(expected.get(key, {}))}")
 
-    # LSB-node load against the table's share of the LSB array
-    lsb_array = sum(2 * weights.half_farads(table, element["half"], mim)
-                    for element in table["element"] if element["node"] == "lsb")
-    wanted = table["bridge"]["lsb_parasitic"] * lsb_array
-    have = loads["lsb"] + RESET_GATE_F
-    if abs(have - wanted) > LOAD_TOLERANCE * wanted:
-        found.append(f"LSB node carries {have * 1e15:.1f} fF, the table assumes {wanted * 1e15:.1f} fF")
     return found
 
 
@@ -155,12 +131,11 @@ def test_wrong_size_fails(netlist, table):
     assert len(found) == 1 and "b12" in found[0]
 
 
-@pytest.mark.parametrize("load", ["13f", "54f"])
-def test_wrong_lsb_load_fails(netlist, table, load):
-    changed = re.sub(r"^(cwire_lsb lsb vss) \S+", rf"\1 {load}", netlist, count=1, flags=re.M)
-    assert changed != netlist
+def test_wire_estimate_fails(netlist, table):
+    # the LSB-node load is the drawn core's, held by the core_weights row
+    changed = netlist.replace(".ends dac", "cwire_lsb lsb vss 27.9f\n.ends dac")
     found = problems(changed, table)
-    assert len(found) == 1 and "LSB node" in found[0]
+    assert len(found) == 1 and "ideal capacitor" in found[0]
 
 
 def test_swapped_pins_fail(netlist, table):

@@ -33,3 +33,19 @@ Cause: d_cosim sends an output straight away when it appears within its `delay` 
 Fix: the d_cosim delay is 1 ps, so an output is sent directly only when it appears within 1 ps of a step's end. The bridges still give 200 ps of delay and edge. The convert bench now also saves the drive of every step but the last at the end of the measured frame, and `scripts/codes.py` fails the run when a step holds neither decision or both, so a lost event can no longer pass as a conversion error.
 
 Run: `signoff sim signoff/chusplit.toml convert --corner slow`, then a copy of the -0.51 V deck with every hi, lo, dp and dn saved, and a deck that replays the saved clock and comparator outputs into the logic alone.
+
+## Faster solver settings moved one marginal decision
+
+Two ngspice settings take a whole-circuit convert run from about 260 to about 70 CPU-seconds: `xtrtol=7`, which undoes the cut of trtol to 1 that ngspice makes when XSPICE devices are present, and KLU in place of the sparse solver. Run on all 24 levels and corners beside the plain deck, they left every code and every step's drive unchanged but one: at typical, -0.51 V, half A's last decision flipped and its code moved by one code step (-218.06 against -217.13 LSB). Each setting alone left that level unchanged, so the residue there sits within the integration error of its threshold.
+
+Fix: see the convert deck's options and the README for the setting that was kept, with the comparison that supports it.
+
+Run: `signoff sim` of the convert deck and of a copy without the options, at all eight levels of the three corners.
+
+## The Icarus route of d_cosim stalls
+
+To check the co-simulation another way, the logic was compiled for Icarus and run through `simulation="ivlng"` in the d_cosim smoke deck. The run stopped advancing at 504 ns, with ngspice at full load and no further message. d_cosim's recovery from a failed time-step truncation steps its breakpoint forward by a thousandth of the time between SPICE and the co-simulator, which is zero when the co-simulator has already reached SPICE's time, so the loop never ends.
+
+Fix: the check is made without d_cosim. Every convert run now replays its logic inputs (clk, rst_n, cal_en and both halves' dp and dn, through the same bridge thresholds and delays) into the RTL alone under Icarus, and fails if the drive of any step, the shift or the codes differ from what the transistor run saw (scripts/replay.py).
+
+Run: `ngspice -b` of the smoke deck with the ivlng model line, stopped after 15 minutes at 5.0377e-07 s.

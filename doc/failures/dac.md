@@ -21,3 +21,21 @@ Cause: every time point evaluates the 19 drivers and the comparator (about 850 M
 Fix: the bench holds only the sampling network (switch, both DAC sides, the five sampling-element drivers, decoupling). The bottom plates of the other elements are wired to mid, where their drivers hold them during the whole record. With reltol at 1e-3 the held samples agree within 40 uV with a run at 1e-4. A 128-conversion run now takes about 170 s of CPU.
 
 Run: private 8-conversion copies of `benches/sample.sp` at typical, with `rusage all`.
+
+## Held charge leaking through the top-plate pfet above the supply
+
+The first top-plate switch was a transmission gate with a 16 um lvt pfet, its gate and well on vdd in hold. A full-scale sample lifts one top plate to about 1.75 V, and at 1.62 V that is above the pfet's gate and well, so the pfet conducts in its subthreshold region. The hold bench (a full-scale sample each way, plates floating until the last strobe) lost 84 LSB at ff, 1.62 V, 105 C and 61 LSB at tt, 1.62 V, 105 C, and whole-circuit runs at ff, 1.62 V, 105 C missed the convert row by up to 3.3% FS. No bench of the first circuit ran at 1.62 V and 105 C, so every row passed.
+
+Lowering vcmt alone did not cure it: the same lvt pfet still lost 27 LSB with vcmt at 1.0 V and 4.2 LSB at 0.9 V, because an lvt device at ff, 105 C leaks even with its gate 0.2 V above the plate. A standard-threshold pfet of the same size lost only 0.06 LSB, but passed vcmt through 9.2 kohm at ss, -40 C (0.48 kohm for the lvt one). That resistance carries the tracking current, so its nonlinearity took the sample row's SFDR at slow from 85 to 45.5 dB. A standard pfet wide enough to pass vcmt (96 um) leaked 0.43 LSB again.
+
+Fix: the top-plate and LSB-node gates are standard nfets on a bootstrapped gate (top_boost). Their gate sits at vcmt plus about 0.85 vdd in track (2.47 to 2.86 V over the corners and crossings) and at 0 V in hold, so a plate anywhere from 0.7 to 1.8 V keeps them off. The hold bench now reads 0.005 LSB at ff, 1.62 V, 105 C, and the sample row 85.5 dB at slow.
+
+Run: `signoff sim` of benches/hold.sp on copies of the switch (lvt and standard pfets of 4 to 96 um, vcmt from 0.9 to 1.2 V) at fast with vdd at 1.62 V, then the sample bench at the three corners.
+
+## Weights off by 2% between the cap corners
+
+The first weight table built the sampling array from 4.15 x 2 um units and everything smaller from 2 x 2 um halves. The kit's MIM capacitance is ca (w + dw)(l + dw), and dw moves by 0.19 um between the cap corners, so a unit against a half ran from 1.958 to 2.046. Every weight in half units moved about 2% against the sampling array, 0.92 LSB in all at the low cap corner, while the logic used the nominal weights. At 25% bridge parasitic and the low cap corner, order b also lost its 8 LSB of early redundancy (7.93 LSB).
+
+Fix: every element but the T capacitors is now made of 2 x 2 um units, so the edge term scales them all alike. Only the bridge's and s5's T capacitors still move (0.08 LSB in all), and `scripts/weights.py check` now checks every condition at both cap corners and bounds that drift at 0.25 LSB. The earlier table is kept as tests/cases/weights_mixed_units.toml, which fails.
+
+Run: `python3 scripts/weights.py check` on both tables.
