@@ -2,14 +2,15 @@ chusplit offset: comparator trip point at the top plates of the real DAC core, s
 
 * The DAC core's top-plate gates reset the top plates to vcmt and open at 1.9 T. The
 * input gates then stay on, so the input ramp reaches the top plates through the
-* sampling array exactly as a sample does. The top plates are ramped from -20 mV to
-* +20 mV (tn - tp, the preamplifier's input) over 100 strobes, 0.4 mV a strobe, and
+* sampling array exactly as a sample does. The top plates are ramped from -12 mV to
+* +12 mV (tn - tp, the preamplifier's input) over 40 strobes, 0.6 mV a strobe, and
 * the trip point is taken halfway between the inputs of the last strobe that gave
-* dn and the first that gave dp. The top-plate gates' charge injection is included.
+* dn and the first that gave dp. The top-plate gates' charge injection is included, and
+* the step's rounding (0.17 mV rms) can only raise the sigma.
 
 .param tper = 62.5n
-.param strobes = 100
-.param span = 24m
+.param strobes = 40
+.param span = 14.4m
 .param tramp = {4*tper}
 .param tstop = {tramp+(strobes+1)*tper}
 .param boosted = {vref+0.85*vdd}

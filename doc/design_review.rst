@@ -72,3 +72,68 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - To be built with the LMS: saturation is detected in each half before the shift is removed, as all 13 decisions equal, and blocks adaptation.
      - Not built yet. A model over-range test with a sine peaking between the two halves' clipping levels stands in ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read as netlists and benches, and a few blocks were rerun at crossings of the ranges that no bench reached. Each row gives what was found, what the design does now, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At full scale a top plate rises to about 1.75 V, above a 1.62 V supply, and the top-plate pfet (gate and well on vdd in hold) conducts. The converter missed convert by up to 3.3% FS at ff, 1.62 V, 105 C, and a hold bench lost 84 LSB there.
+     - serious
+     - The top-plate and LSB-node gates are standard nfets on a bootstrapped gate (``top_boost``), at vcmt plus about 0.85 vdd in track and 0 V in hold. A standard pfet was tried first and was too weak at slow (45.5 dB SFDR). The booster has neither feedback nor a self-biased node, so it adds no stability or start-up row.
+     - The project's row ``hold_droop`` (``benches/hold.sp``, at 1.62 V and 105 C at every corner); convert at the crossings in ``doc/crossings.md``; decide, whose first strobe now sees the full-scale swing.
+   * - C2
+     - No bench reached 1.62 V at 105 C on the sampling path, so every row passed with C1 in the circuit.
+     - serious
+     - The crossings of the ranges (ss at 1.98 V and -40 C, ff and tt at 1.62 V and 105 C, ss with passives low, ff with passives high) run every block's shortest bench and convert at three levels.
+     - ``make crossings``, whose table is ``doc/crossings.md``; the row ``hold_droop`` in CI.
+   * - C3
+     - A clean-clone CI took 77 minutes on 8 cores here, and a power run alone took 28 of signoff's 30 minutes.
+     - serious
+     - The convert and power decks take the solver settings that the README names, checked level by level against the plain deck. The power bench measures two frames instead of four.
+     - CI's time and CPU total in the README; ``doc/failures/benches.md`` for the comparison.
+   * - C4
+     - decide and offset loaded the comparator with a lumped MIM capacitor, reset by small standard switches and driven from PWL sources.
+     - moderate
+     - decide runs one whole half (the drawn DAC core and comparator), samples an input just inside full scale and moves the sampling array by full scale, trimmed so that 0.5 to 0.525 mV arrives at the top plates; the bench fails outside that window. offset ramps the input through the drawn core's input gates and arrays into the drawn comparator.
+     - decide and offset. The comparator alone keeps its lumped bench as the row ``comparator_decide`` of ``signoff/comparator.toml``.
+   * - C5
+     - settle held the input at mid scale and compared each step with itself 60 ns later.
+     - moderate
+     - settle samples -1.2 V, so the whole sampling array makes its full-scale move, and compares every state 31 ns after its edge with a second run whose steps are 300 ns apart.
+     - settle, on the drawn DAC core.
+   * - C6
+     - The units (4.15 x 2 um) and half units (2 x 2 um) drift 2% apart over the cap corners, 0.92 LSB in all.
+     - moderate
+     - Every element but the two T capacitors is made of 2 x 2 um units. The weight checker runs every condition at both cap corners and bounds the drift at 0.25 LSB (0.08 LSB now).
+     - ``scripts/weights.py check`` and ``tests/test_weights.py``, with the earlier table as a failing case; the row ``core_weights`` on the drawn core.
+   * - C7
+     - The noise estimate left out the latch.
+     - moderate
+     - The noise bench adds a copy of the latch's input pair at the start of its evaluation, integrated over a 50 ps window (shorter than any the comparator bench measures, so an upper bound) and referred through the preamplifier's gain.
+     - noise and noise_stretch.
+   * - C8
+     - ``make test`` failed on a fresh machine, because only CI made the venv.
+     - moderate
+     - The Makefile makes the venv in ``build/venv`` for ``make test`` and ``make plots``, and CI calls the same target.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - C9
+     - The datasheet gave 0.5 ns from a decision to its capacitor, which is the bench bridges' own delay.
+     - minor
+     - The datasheet says so until the routed logic gives a delay.
+     - the datasheet's operation section.
+   * - C10
+     - Every convert log carried d_cosim warnings ("XSPICE time is behind vtime", "output scheduled with impossible delay").
+     - moderate
+     - Read from d_cosim's source: the first warning comes from the logic's reset outputs, which XSPICE can only take after its first analog step, and the other from an analog step that ends before the time the co-simulator has already reached, which d_cosim cannot take back. Neither is in the shim's control, and the Icarus route stalls in d_cosim. Every convert run instead replays its logic inputs into the RTL alone under Icarus and fails if any step's drive, the shift or the codes differ.
+     - ``scripts/replay.py`` after every convert run, with ``tests/test_replay.py``; ``doc/failures/benches.md``.

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import codes  # noqa: E402
 import weights  # noqa: E402
 
 TABLE = Path(__file__).resolve().parents[1] / "spice" / "weights.toml"
@@ -19,18 +20,9 @@ class StepError(Exception):
 def read(path, count):
     """{side: [step in V]} from lines 'steps_p v0 v1 ...' and 'steps_n ...'."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StepError(f"{path}: {error}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            found[words[0]] = [float(word) for word in words[1:]]
-        except ValueError:
-            raise StepError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        found = codes.read(path)
+    except codes.CodeError as error:
+        raise StepError(str(error)) from None
     steps = {}
     for side in SIDES:
         values = found.get(f"steps_{side}")

@@ -4,7 +4,7 @@ The logic (`rtl/`) runs both halves from one sequencer. It counts the 16-cycle f
 
 ## Step latches
 
-Each physical step has two set-only latches, one set by dp (driving hi) and one by dn (driving lo). A latch is open only while clk is low, its slot is active and a copy of the slot taken on the falling edge (armed) agrees, and both are cleared while track is high. So a decision reaches its capacitor through the latch about 0.5 ns after the comparator, and neither a stale dp at the pointer advance nor a falling output at comparator reset can touch it, whichever comes first. The two latches of a step hold each other off, so a step never drives hi and lo together. A step with neither latch set at the end of its slot drives hi from that edge on. The last slot ends the frame, so its default only enters the code.
+Each physical step has two set-only latches, one set by dp (driving hi) and one by dn (driving lo). A latch is open only while clk is low, its slot is active and a copy of the slot taken on the falling edge (armed) agrees, and both are cleared while track is high. A latch adds no delay of its own in the RTL. In the transistor benches a decision reaches its element's driver logic 0.2 ns after dp or dn rises, but that is the d_cosim bridges' 200 ps of delay and edge, not a circuit, until the routed logic gives a real delay. Neither a stale dp at the pointer advance nor a falling output at comparator reset can touch it, whichever comes first. The two latches of a step hold each other off, so a step never drives hi and lo together. A step with neither latch set at the end of its slot drives hi from that edge on. The last slot ends the frame, so its default only enters the code.
 
 ## Shift and codes
 
@@ -27,6 +27,8 @@ with d_k = -1 where lo was set and +1 otherwise, and t_i = +1 for hi. dout is (x
 ## d_cosim
 
 The transistor benches run the logic in ngspice's d_cosim under Verilator through `rtl/chusplit_cosim.v`, which has one 7-bit input and one 124-bit output vector, and the project's shim `rtl/cosim_shim.cpp`. d_cosim takes each vector most significant bit first. The d_cosim delay is 1 ps, because an output that appears within that delay of the end of an analog step can be lost (see `doc/failures/benches.md`); the bridges give the logic's pins 200 ps of delay and edge.
+
+d_cosim prints two kinds of warning in every convert log. "output scheduled with impossible delay" comes once, because the logic's reset outputs can only reach XSPICE after its first analog step. "XSPICE time is behind vtime" comes 15 to 25 times, when an analog step ends before the time that the co-simulator has already reached, which d_cosim cannot take back. Both are read from d_cosim's source. To show that neither changes a decision, every convert run replays its logic inputs (clk, rst_n, cal_en and both halves' dp and dn, through the bridges' thresholds and delays) into the RTL alone under Icarus (`scripts/replay.py`, `benches/logic_replay.sv`), and fails if any step's drive, the shift or a code differs from what the transistor run saw. d_cosim's own Icarus route was tried first and stalls (`doc/failures/benches.md`).
 
 ## Calibration (not built yet)
 
