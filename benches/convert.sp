@@ -8,9 +8,10 @@ chusplit convert: whole circuit on transistors, logic in d_cosim, one settling a
 .options method=trap
 * ngspice cuts its truncation-error tolerance to 1 when XSPICE devices are present;
 * xtrtol=7 restores the default, and KLU replaces the sparse solver. Together they
-* take a run to about half its CPU, with the same decisions at every level of every
-* corner (a run of all 24 with and without them). KLU breaks .noise, so only the
-* transient decks use it.
+* take a run to a quarter of its CPU. Against the plain deck at all 24 levels and
+* corners, one code moved by one code step, at a level whose last decision is not
+* converged at the default tolerance either (doc/failures/benches.md). KLU breaks
+* .noise, so only the transient decks use it.
 .options xtrtol=7 klu
 .save v(vdd_src) v(track) v(dout_valid)
 + v(clk) v(rst_n) v(cal_en) v(dpa) v(dna) v(dpb) v(dnb)

@@ -36,11 +36,13 @@ Run: `signoff sim signoff/chusplit.toml convert --corner slow`, then a copy of t
 
 ## Faster solver settings moved one marginal decision
 
-Two ngspice settings take a whole-circuit convert run from about 260 to about 70 CPU-seconds: `xtrtol=7`, which undoes the cut of trtol to 1 that ngspice makes when XSPICE devices are present, and KLU in place of the sparse solver. Run on all 24 levels and corners beside the plain deck, they left every code and every step's drive unchanged but one: at typical, -0.51 V, half A's last decision flipped and its code moved by one code step (-218.06 against -217.13 LSB). Each setting alone left that level unchanged, so the residue there sits within the integration error of its threshold.
+Two ngspice settings take a whole-circuit convert run from about 260 to about 70 CPU-seconds (eight runs side by side on the schematic): `xtrtol=7`, which undoes the cut of trtol to 1 that ngspice makes when XSPICE devices are present, and KLU in place of the sparse solver. Run on all 24 levels and corners beside the plain deck, they left every code and every step's drive unchanged but one: at typical, -0.51 V, half A's last decision flipped and its code moved by one code step (-218.06 against -217.13 LSB).
 
-Fix: see the convert deck's options and the README for the setting that was kept, with the comparison that supports it.
+That level is not alone. KLU alone and xtrtol=7 alone kept -0.51 V but moved one half's code by one code step at -0.83, 0.79 and 1.13 V at typical, and xtrtol=3 with KLU moved the same three at slow. Runs of those four levels at typical with reltol=1e-4, with and without the two settings, agreed with each other: they decide -0.51 V as the plain deck does and the other three levels the other way. So at ngspice's default tolerance the last decision of four of the 24 levels is not converged, the plain deck's included, and no setting can leave every code unmoved.
 
-Run: `signoff sim` of the convert deck and of a copy without the options, at all eight levels of the three corners.
+Fix: the convert and power decks keep `xtrtol=7` and KLU, because they cost a quarter of the CPU and differ from the plain deck by one code step at one level, against convert limits of 10 LSB and 4 LSB. The one level that moved is written here rather than hidden. The power figure moved by 0.1% (139.49 against 139.32 uW).
+
+Run: `signoff sim` of the convert deck and of copies with the plain options, KLU alone, xtrtol=7 alone and xtrtol=3 with KLU, at the eight levels of the three corners (the plain deck, KLU with xtrtol=7 and xtrtol=3 with KLU in full, the other two at typical), then copies with reltol=1e-4 at the four marginal levels at typical.
 
 ## The Icarus route of d_cosim stalls
 
