@@ -43,14 +43,15 @@ plots: $(VENV)/installed
 JOBS ?= 4
 REVISION = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ", with uncommitted changes")
 CROSSING_BENCHES := convert decide noise settle sample ron hold core_weights
+NETLISTS := the DAC core and the comparator extracted from their layouts, the other cells schematic
 
 crossings: all $(VENV)/installed
 	-signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/sweeps/crossings
 	$(PYTHON) scripts/sweeps.py crossings build/sweeps/crossings/spec doc/crossings.md \
 	    --config benches/sweeps/crossings.toml \
-	    --source "signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) on commit $(REVISION)"
+	    --source "signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) on commit $(REVISION), $(NETLISTS)"
 
 mismatch: all $(VENV)/installed
 	-signoff sim benches/sweeps/mismatch.toml convert -j $(JOBS) --out build/sweeps/mismatch
 	$(PYTHON) scripts/sweeps.py mismatch build/sweeps/mismatch/spec doc/mismatch.md \
-	    --source "signoff sim benches/sweeps/mismatch.toml convert on commit $(REVISION)"
+	    --source "signoff sim benches/sweeps/mismatch.toml convert on commit $(REVISION), $(NETLISTS)"

@@ -2,7 +2,9 @@
 
 * A sample at -1.2 V and then one at +1.2 V put each top plate in turn at its
 * highest level, above a 1.62 V supply. The sampling array then goes to mid and
-* the plates float until the last strobe of the frame.
+* the plates float until the last strobe of the frame. The figure also holds what
+* the sampling array's move has left to settle 31 ns after the sampling instant,
+* a few hundredths of an LSB, which is most of it when cold.
 
 * supplies, reference through its bond wire
 vdd vdd 0 {vdd}

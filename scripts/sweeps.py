@@ -64,14 +64,12 @@ def crossings_table(config, values, source):
     corners = [corner["name"] for corner in config["corner"]]
     specs = {spec["name"]: spec for spec in config["spec"]}
     cells = {}
-    netlists = {}
     for row, corner, condition, value, unit, netlist in values:
         if row not in specs:
             raise SweepError(f"values hold row {row}, which the configuration does not name")
         if corner not in corners:
             raise SweepError(f"values hold corner {corner}, which the configuration does not name")
         cells[(row, condition, corner)] = value
-        netlists.setdefault(row, set()).add(netlist)
 
     conditions = {}
     for spec in config["spec"]:
@@ -89,13 +87,13 @@ def crossings_table(config, values, source):
     for corner in config["corner"]:
         passives = f"{corner.get('res', 'typical')}, {corner.get('cap', 'typical')}"
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
-    lines += ["", "| row | limit | netlist | " + " | ".join(corners) + " |", "| --- | --- | --- | " + " | ".join("---" for _ in corners) + " |"]
+    lines += ["", "| row | limit | " + " | ".join(corners) + " |", "| --- | --- | " + " | ".join("---" for _ in corners) + " |"]
     misses = 0
     absent = 0
     for spec in config["spec"]:
         for condition in conditions[spec["name"]]:
             label = f"{spec['name']} ({spec.get('unit', '')})" + (f" at {condition.replace('vin=', '')} V" if condition else "")
-            row = [label, limit_text(spec), ", ".join(sorted(netlists.get(spec["name"], {"none"})))]
+            row = [label, limit_text(spec)]
             for corner in corners:
                 value = cells.get((spec["name"], condition, corner))
                 if value is None:

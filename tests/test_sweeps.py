@@ -77,8 +77,8 @@ def test_crossings_known_table(tmp_path, config):
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "run X" in text
-    assert table_row(text, "convert (% FS) at -1.15 V") == "| convert (% FS) at -1.15 V | at most 1 | schematic | 0.0326 | 3.28 (miss) |"
-    assert table_row(text, "sample (dB)") == "| sample (dB) | at least 68 | schematic | 93.7 | 25.2 (miss) |"
+    assert table_row(text, "convert (% FS) at -1.15 V") == "| convert (% FS) at -1.15 V | at most 1 | 0.0326 | 3.28 (miss) |"
+    assert table_row(text, "sample (dB)") == "| sample (dB) | at least 68 | 93.7 | 25.2 (miss) |"
     assert "| hot | ff | 1.62 | 105 | low, low |" in text
     assert "2 misses" in result.stdout
 
