@@ -263,7 +263,7 @@ set strength {0 4 1 2 2 2 3 1 4 1 5 1 6 1 7 1 13 1 8 2 14 2 9 1 10 1 11 1 12 1 1
 set driver_w {1 {0.42 1} 2 {0.84 2} 4 {1.68 4}}
 
 # input gates: nfet w, pfet w and fingers (the generator takes w per finger)
-set input_w {0 {7.0 22.4 4} 1 {4.0 12.8 2} 2 {2.5 8.0 2} 3 {1.5 4.8 1} 4 {1.0 3.2 1}}
+set input_w {0 {8.0 25.6 4} 1 {4.6 14.6 2} 2 {2.9 9.2 2} 3 {1.7 5.5 1} 4 {1.15 3.7 1}}
 
 proc column {net} {
     global strength driver_w input_w

@@ -28,52 +28,54 @@ xmtop_n vcmt top_gate tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xmlsb_p vcmt top_gate lp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlsb_n vcmt top_gate ln vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input gates, 0.5 um nfet and 1.6 um pfet per unit of sampled capacitance
-* Sized for an on-resistance spread times capacitance near 0.2 ns at ss, -40 C,
-* 1.62 V, where the lvt pair still overlaps by only 0.3 V around 0.85 V.
+* input gates, 0.57 um nfet and 1.83 um pfet per two H units of sampled capacitance
+* Sized for an on-resistance spread times capacitance below 0.25 ns at ss, -40 C,
+* 1.62 V, where the lvt pair still overlaps by only 0.3 V around 0.85 V. The drawn
+* core's bottom-plate wiring adds about 15% to the plate, and 15% less width than
+* this read 0.266 ns on it.
 * The pfet wells (wellp, welln) follow the input during track, to cut the
 * pfet threshold where the nfet fades out.
-xmn_pa0 vinp in_on pa0 vss sky130_fd_pr__nfet_01v8_lvt w=7.0 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp_pa0 vinp in_off pa0 wellp sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38
-xmn_pb0 vinp in_on pb0 vss sky130_fd_pr__nfet_01v8_lvt w=7.0 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp_pb0 vinp in_off pb0 wellp sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38
-xmn_pa1 vinp in_on pa1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_pa1 vinp in_off pa1 wellp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xmn_pb1 vinp in_on pb1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_pb1 vinp in_off pb1 wellp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xmn_pa2 vinp in_on pa2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_pa2 vinp in_off pa2 wellp sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_pb2 vinp in_on pb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_pb2 vinp in_off pb2 wellp sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_pa3 vinp in_on pa3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_pa3 vinp in_off pa3 wellp sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmn_pb3 vinp in_on pb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_pb3 vinp in_off pb3 wellp sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmn_pa4 vinp in_on pa4 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pa4 vinp in_off pa4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmn_pb4 vinp in_on pb4 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pb4 vinp in_off pb4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmn_pa0 vinp in_on pa0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pa0 vinp in_off pa0 wellp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xmn_pb0 vinp in_on pb0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pb0 vinp in_off pb0 wellp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xmn_pa1 vinp in_on pa1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmp_pa1 vinp in_off pa1 wellp sky130_fd_pr__pfet_01v8_lvt w=14.6 l=0.35 nf=1 ad=4.234 as=4.234 pd=29.78 ps=29.78
+xmn_pb1 vinp in_on pb1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmp_pb1 vinp in_off pb1 wellp sky130_fd_pr__pfet_01v8_lvt w=14.6 l=0.35 nf=1 ad=4.234 as=4.234 pd=29.78 ps=29.78
+xmn_pa2 vinp in_on pa2 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xmp_pa2 vinp in_off pa2 wellp sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmn_pb2 vinp in_on pb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xmp_pb2 vinp in_off pb2 wellp sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmn_pa3 vinp in_on pa3 vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmp_pa3 vinp in_off pa3 wellp sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmn_pb3 vinp in_on pb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmp_pb3 vinp in_off pb3 wellp sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmn_pa4 vinp in_on pa4 vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmp_pa4 vinp in_off pa4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmn_pb4 vinp in_on pb4 vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmp_pb4 vinp in_off pb4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
-xmn_na0 vinn in_on na0 vss sky130_fd_pr__nfet_01v8_lvt w=7.0 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp_na0 vinn in_off na0 welln sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38
-xmn_nb0 vinn in_on nb0 vss sky130_fd_pr__nfet_01v8_lvt w=7.0 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp_nb0 vinn in_off nb0 welln sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38
-xmn_na1 vinn in_on na1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_na1 vinn in_off na1 welln sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xmn_nb1 vinn in_on nb1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_nb1 vinn in_off nb1 welln sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xmn_na2 vinn in_on na2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_na2 vinn in_off na2 welln sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_nb2 vinn in_on nb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_nb2 vinn in_off nb2 welln sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_na3 vinn in_on na3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_na3 vinn in_off na3 welln sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmn_nb3 vinn in_on nb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_nb3 vinn in_off nb3 welln sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmn_na4 vinn in_on na4 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_na4 vinn in_off na4 welln sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmn_nb4 vinn in_on nb4 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_nb4 vinn in_off nb4 welln sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmn_na0 vinn in_on na0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_na0 vinn in_off na0 welln sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xmn_nb0 vinn in_on nb0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_nb0 vinn in_off nb0 welln sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xmn_na1 vinn in_on na1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmp_na1 vinn in_off na1 welln sky130_fd_pr__pfet_01v8_lvt w=14.6 l=0.35 nf=1 ad=4.234 as=4.234 pd=29.78 ps=29.78
+xmn_nb1 vinn in_on nb1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmp_nb1 vinn in_off nb1 welln sky130_fd_pr__pfet_01v8_lvt w=14.6 l=0.35 nf=1 ad=4.234 as=4.234 pd=29.78 ps=29.78
+xmn_na2 vinn in_on na2 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xmp_na2 vinn in_off na2 welln sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmn_nb2 vinn in_on nb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xmp_nb2 vinn in_off nb2 welln sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmn_na3 vinn in_on na3 vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmp_na3 vinn in_off na3 welln sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmn_nb3 vinn in_on nb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmp_nb3 vinn in_off nb3 welln sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmn_na4 vinn in_on na4 vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmp_na4 vinn in_off na4 welln sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmn_nb4 vinn in_on nb4 vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmp_nb4 vinn in_off nb4 welln sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
 * driver output stages, strength about one per 4 units of half capacitance
 * Sampling elements: each device on its own gate

@@ -39,3 +39,19 @@ The first weight table built the sampling array from 4.15 x 2 um units and every
 Fix: every element but the T capacitors is now made of 2 x 2 um units, so the edge term scales them all alike. Only the bridge's and s5's T capacitors still move (0.08 LSB in all), and `scripts/weights.py check` now checks every condition at both cap corners and bounds that drift at 0.25 LSB. The earlier table is kept as tests/cases/weights_mixed_units.toml, which fails.
 
 Run: `python3 scripts/weights.py check` on both tables.
+
+## A lost track phase in the top-plate booster
+
+The first CI run on the drawn DAC core gave 36.05 dB of SFDR at the slow corner (18.1 dB SNDR). One of the 128 held samples was 0.88 V off. In that frame the booster's gate rose only to 1.73 V in track, so the top plates kept the last conversion's residue. At the start of track, kick (the pass pfet's gate) must follow the bottom plate up to vcmt. It is held there by one nfet gated by trk, whose drive fades as the bottom plate rises, and one gated by the boosted gate, which is not yet high. With both weak at ss, -40 C, the rising gate coupled kick up through the pass pfet, the pfet turned off, and the gate stopped at 1.73 V. The drawn core's gates and wiring had also lowered the boost from 2.54 to 2.34 V at slow, which made the second nfet weaker still.
+
+Fix: both nfets are 1 um wide, a 3 x 3 um MIM capacitor (about 20 fF) ties kick to the bottom plate, and the bootstrap capacitor grew from 10 x 10 to 12 x 12 um. The gate now reaches 2.45 V at slow and 2.37 to 2.76 V over the corners and crossings with the drawn core, and kick never rises above vcmt in track.
+
+Run: the sample bench at slow on the drawn core, with the booster's nodes saved around the bad frame; then a few frames of the booster with the drawn core as load at the three corners and two crossings.
+
+## Input gates too weak for the drawn bottom plates
+
+On the drawn core the row gate_ron_spread read 0.284 ns at slow, against 0.25 ns. Part was the bench: it took the capacitance from vinp's whole AC current, which includes the input bus and the wells that the gate never charges. The ron bench now finds the capacitance at pa0 from two AC runs (the transfer from vinp, and the node's admittance under a test current), so capacitance to nodes that follow the input drops out. That still read 0.266 ns, because the drawn bottom plate carries about 50 fF more than the schematic (27 fF of wiring to vss and 22 fF to the top plate) and the pfet drawn in fingers of 5.6 um has a higher on-resistance (751 against 731 ohm).
+
+Fix: the input gates are 15% wider (0.57 um nfet and 1.83 um pfet for each two H units), in the schematic and in the layout script. The row now reads 0.233 ns on the drawn core.
+
+Run: `signoff sim signoff/chusplit.toml ron --corner slow`, on the drawn core and with `--schematic`.
