@@ -3,8 +3,9 @@ chusplit noise: one half, input-referred, sampled kT/C plus comparator, an estim
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 * of this clocked circuit is estimated from .noise at two operating points:
-*   sampled noise: the half in track, output is the charge that the top plates will hold,
-*   referred to the input (top-plate voltage over the attenuation, less the weighted bottom plates)
+*   sampled noise: a copy of the half's sampling network in track, output is the charge that the
+*   top plates will hold, referred to the input (top-plate voltage over the attenuation, less the
+*   weighted bottom plates)
 *   comparator: the preamplifier with a latch in reset as its load, integrated over its own band,
 *   which is narrower than the latch's integration window allows, and the latch's input pair at
 *   the start of its evaluation, integrated over a 50 ps window and referred through the
@@ -39,13 +40,43 @@ xh vinp vinn vref vdd 0 clk track idle
 cloadp dp 0 5f
 cloadn dn 0 5f
 
+* copy of the sampling network held in track, for .noise
+* An operating point cannot hold the booster's level, which only a hold phase charges, so the
+* copy's top-plate gates take a DC level equal to the booster's own in track, read from the
+* transient of xh. The comparator loads the copy's top plates in reset, as in the half.
+vtrack_p track_inp_src 0 0.6 ac 1
+vtrack_n track_inn_src 0 0.6
+rtrack_p track_inp_src track_inp 50
+rtrack_n track_inn_src track_inn 50
+vtrack_high track_high 0 {vdd}
+vtrack_gate track_gate 0 {vref+0.8*vdd}
+xtrack_timing track_inp track_inn track_high track_in_on track_in_off track_wellp track_welln
++ track_top_on track_top_off track_en vdd 0 sample_timing
+xtrack_core track_tp track_tn track_inp track_inn vref vref 0 track_gate track_in_on track_in_off track_wellp track_welln
++ track_gp_pa0 track_gn_pa0 track_gp_pb0 track_gn_pb0 track_gp_na0 track_gn_na0 track_gp_nb0
++ track_gn_nb0 track_gp_pa1 track_gn_pa1 track_gp_pb1 track_gn_pb1 track_gp_na1 track_gn_na1
++ track_gp_nb1 track_gn_nb1 track_gp_pa2 track_gn_pa2 track_gp_pb2 track_gn_pb2 track_gp_na2
++ track_gn_na2 track_gp_nb2 track_gn_nb2 track_gp_pa3 track_gn_pa3 track_gp_pb3 track_gn_pb3
++ track_gp_na3 track_gn_na3 track_gp_nb3 track_gn_nb3 track_gp_pa4 track_gn_pa4 track_gp_pb4
++ track_gn_pb4 track_gp_na4 track_gn_na4 track_gp_nb4 track_gn_nb4
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ dac_core
+xtrack_drv0 0 0 track_en track_gp_pa0 track_gn_pa0 track_gp_pb0 track_gn_pb0 track_gp_na0 track_gn_na0 track_gp_nb0 track_gn_nb0 vdd 0 dac_driver_ts
+xtrack_drv1 0 0 track_en track_gp_pa1 track_gn_pa1 track_gp_pb1 track_gn_pb1 track_gp_na1 track_gn_na1 track_gp_nb1 track_gn_nb1 vdd 0 dac_driver_ts
+xtrack_drv2 0 0 track_en track_gp_pa2 track_gn_pa2 track_gp_pb2 track_gn_pb2 track_gp_na2 track_gn_na2 track_gp_nb2 track_gn_nb2 vdd 0 dac_driver_ts
+xtrack_drv3 0 0 track_en track_gp_pa3 track_gn_pa3 track_gp_pb3 track_gn_pb3 track_gp_na3 track_gn_na3 track_gp_nb3 track_gn_nb3 vdd 0 dac_driver_ts
+xtrack_drv4 0 0 track_en track_gp_pa4 track_gn_pa4 track_gp_pb4 track_gn_pb4 track_gp_na4 track_gn_na4 track_gp_nb4 track_gn_nb4 vdd 0 dac_driver_ts
+xtrack_pre track_tn track_tp track_outp track_outn vdd 0 preamp
+xtrack_latch track_outp track_outn vdd 0 track_dp track_dn vdd 0 strongarm
+
 * held charge referred to the input; the weights are the sampling halves' share of Cs (128 H)
 valpha alpha 0 0.84
-bsampled sampled 0 v = (v(xh.tp) - v(xh.tn))/v(alpha)
-+ - (28*(v(xh.xcore.pa0) + v(xh.xcore.pb0)) + 16*(v(xh.xcore.pa1) + v(xh.xcore.pb1)) + 10*(v(xh.xcore.pa2) + v(xh.xcore.pb2))
-+ + 6*(v(xh.xcore.pa3) + v(xh.xcore.pb3)) + 4*(v(xh.xcore.pa4) + v(xh.xcore.pb4)))/128
-+ + (28*(v(xh.xcore.na0) + v(xh.xcore.nb0)) + 16*(v(xh.xcore.na1) + v(xh.xcore.nb1)) + 10*(v(xh.xcore.na2) + v(xh.xcore.nb2))
-+ + 6*(v(xh.xcore.na3) + v(xh.xcore.nb3)) + 4*(v(xh.xcore.na4) + v(xh.xcore.nb4)))/128
+bsampled sampled 0 v = (v(track_tp) - v(track_tn))/v(alpha)
++ - (28*(v(xtrack_core.pa0) + v(xtrack_core.pb0)) + 16*(v(xtrack_core.pa1) + v(xtrack_core.pb1)) + 10*(v(xtrack_core.pa2) + v(xtrack_core.pb2))
++ + 6*(v(xtrack_core.pa3) + v(xtrack_core.pb3)) + 4*(v(xtrack_core.pa4) + v(xtrack_core.pb4)))/128
++ + (28*(v(xtrack_core.na0) + v(xtrack_core.nb0)) + 16*(v(xtrack_core.na1) + v(xtrack_core.nb1)) + 10*(v(xtrack_core.na2) + v(xtrack_core.nb2))
++ + 6*(v(xtrack_core.na3) + v(xtrack_core.nb3)) + 4*(v(xtrack_core.na4) + v(xtrack_core.nb4)))/128
 
 * small-signal copy of the comparator front end
 vsmallp small_inp 0 dc {vref} ac 0.5
@@ -67,7 +98,7 @@ hsense_p copy_ip 0 vsense_p 1k
 hsense_n copy_in 0 vsense_n 1k
 
 .options sparse
-.save v(xh.tp) v(xh.tn) v(small_outp) v(small_outn) v(sampled)
+.save v(xh.tp) v(xh.tn) v(xh.top_gate) v(small_outp) v(small_outn) v(sampled)
 
 .control
 set num_threads=1
@@ -80,6 +111,11 @@ meas tran held2 find top at=750n
 let alpha = (held1 - held2)/0.6
 echo alpha = $&alpha
 set alpha_value = "$&alpha"
+
+* the booster's level in the second track phase, for the copy's top-plate gates
+meas tran boosted_gate find v(xh.top_gate) at=550n
+echo boosted_gate = $&boosted_gate
+set boosted_value = "$&boosted_gate"
 
 * latch copy biased at the preamplifier's output common mode
 op
@@ -95,7 +131,8 @@ set gain_value = "$&comparator_gain"
 * sampled noise, in track
 save all
 alter valpha dc = $alpha_value
-noise v(sampled) vinput_p dec 10 1e3 1e11
+alter vtrack_gate dc = $boosted_value
+noise v(sampled) vtrack_p dec 10 1e3 1e11
 setplot noise2
 let sampled_uv = 1e6*onoise_total
 echo sampled_uv = $&sampled_uv

@@ -51,3 +51,11 @@ To check the co-simulation another way, the logic was compiled for Icarus and ru
 Fix: the check is made without d_cosim. Every convert run now replays its logic inputs (clk, rst_n, cal_en and both halves' dp and dn, through the same bridge thresholds and delays) into the RTL alone under Icarus, and fails if the drive of any step, the shift or the codes differ from what the transistor run saw (scripts/replay.py).
 
 Run: `ngspice -b` of the smoke deck with the ivlng model line, stopped after 15 minutes at 5.0377e-07 s.
+
+## Sampled noise lost at the slow corner
+
+With the top-plate gate booster in the half, the first CI run read 20.9 uV of sampled noise at slow, against 69 uV before. The noise bench takes its figure from .noise at the operating point of the half in track, and an operating point cannot hold the booster's level: its capacitor is charged only in a hold phase, so at DC the top-plate gates sat near vdd and the top-plate nfets were all but off at ss, -40 C. The kT/C noise then fell below the analysis' lowest frequency.
+
+Fix: the bench's .noise runs on a copy of the sampling network held in track, whose top-plate gates take a DC level equal to the booster's own, read from the same bench's transient (2.46 to 2.66 V over the corners). The sampled noise reads 85.8, 69.1 and 106.3 uV at typical, slow and fast.
+
+Run: `signoff sim signoff/chusplit.toml noise`.
