@@ -155,8 +155,9 @@ def test_bench_constants_follow_table():
     assert all(set(element["half"]) == {"H"} for element in sampling)
 
     noise = (ROOT / "benches" / "noise.sp").read_text()
-    found = [int(weight) for weight in re.findall(r"(\d+)\*\(v\(xh\.xcore\.pa\d\)", noise)]
-    assert found == halves
+    for side in ("pa", "na"):
+        found = [int(weight) for weight in re.findall(rf"(\d+)\*\(v\(xtrack_core\.{side}\d\)", noise)]
+        assert found == halves
     assert re.search(rf"\)/{2 * sum(halves)}\b", noise)
 
     settle = (ROOT / "benches" / "settle.sp").read_text()
