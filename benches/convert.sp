@@ -25,7 +25,8 @@ chusplit convert: whole circuit on transistors, logic in d_cosim, one settling a
 
 .control
 set num_threads=1
-tran 10n 2.5u
+* the second codes are read 20 ns after valid2 (2.28 us)
+tran 10n 2.33u
 
 * frames: codes of the second conversion, shift states of both
 meas tran supply find v(vdd_src) at=1u

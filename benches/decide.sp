@@ -66,7 +66,8 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 .csparam tend_high = {21*tper}
 .csparam tstop = {21.2*tper}
 
-.options reltol=1e-4 vntol=1e-7
+* KLU gave the same decision times as the sparse solver at slow, -40 and 105 C
+.options reltol=1e-4 vntol=1e-7 klu
 .save v(clk) v(xh.tp) v(xh.tn) v(dp) v(dn)
 
 .control
@@ -76,7 +77,9 @@ let tolerance = 0.0125m
 
 * trim: the top-plate difference that each polarity's decision needs, at the
 * first guess, and the attenuation read off the first strobe's full-scale residue
-tran 0.1n $&tstop
+* The trim reads only held voltages, so its steps may reach 1 ns. The decision
+* times need 0.1 ns: 0.5 ns read 0.07 ns slower at slow, -40 C.
+tran 1n $&tstop
 let right = v(xh.tn) - v(xh.tp)
 meas tran small_low find right at=$&tsmall_low
 meas tran small_high find right at=$&tsmall_high

@@ -104,7 +104,8 @@ hsense_n copy_in 0 vsense_n 1k
 set num_threads=1
 
 * attenuation from input to top plates, from two held samples
-tran 1n 800n
+* Only held levels are read, and 5 ns steps gave the same noise as 1 ns at typical.
+tran 5n 800n
 let top = v(xh.tp) - v(xh.tn)
 meas tran held1 find top at=350n
 meas tran held2 find top at=750n

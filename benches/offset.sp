@@ -3,13 +3,13 @@ chusplit offset: comparator trip point at the top plates of the real DAC core, s
 * The DAC core's top-plate gates reset the top plates to vcmt and open at 1.9 T. The
 * input gates then stay on, so the input ramp reaches the top plates through the
 * sampling array exactly as a sample does. The top plates are ramped from -12 mV to
-* +12 mV (tn - tp, the preamplifier's input) over 40 strobes, 0.6 mV a strobe, and
+* +12 mV (tn - tp, the preamplifier's input) over 20 strobes, 1.2 mV a strobe, and
 * the trip point is taken halfway between the inputs of the last strobe that gave
 * dn and the first that gave dp. The top-plate gates' charge injection is included, and
-* the step's rounding (0.17 mV rms) can only raise the sigma.
+* the step's rounding (0.35 mV rms) can only raise the sigma.
 
 .param tper = 62.5n
-.param strobes = 40
+.param strobes = 20
 .param span = 14.4m
 .param tramp = {4*tper}
 .param tstop = {tramp+(strobes+1)*tper}
@@ -82,7 +82,9 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 
 .control
 set num_threads=1
-tran 1n $&tstop
+* The ramp is slow and the latch's edges set their own steps. A 5 ns largest step
+* gave the same trip points as 1 ns on two samples at typical.
+tran 5n $&tstop
 
 * the held strobes must both give dn
 meas tran early_dp max v(dp) from=0 to=$&tramp

@@ -51,21 +51,23 @@ def plot_convert(spec, output):
 
 
 def plot_sample(spec, output):
+    records = [corner for corner in CORNERS if (spec / "sample" / corner / "samples.txt").exists()]
+    if not records:
+        raise SystemExit(f"no sample records under {spec}")
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
+    for corner in records:
         path = spec / "sample" / corner / "samples.txt"
-        if not path.exists():
-            continue
         samples = spectrum.read(path)
         power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
         power[0] = 0.0
         relative = 10 * np.log10(np.maximum(power / power.max(), 1e-15))
         sfdr = spectrum.figures(samples)["sfdr_db"]
-        axis.plot(np.arange(len(power)) / len(samples), relative, label=f"{corner}, SFDR {sfdr:.1f} dB")
+        points = len(samples)
+        axis.plot(np.arange(len(power)) / points, relative, label=f"{corner}, SFDR {sfdr:.1f} dB")
     axis.set_xlabel("frequency / fs")
     axis.set_ylabel("dB below the signal")
     axis.set_ylim(-140, 5)
-    axis.set_title("sample: held top-plate samples, -1 dBFS, 128 points, DAC core extracted", fontsize=9)
+    axis.set_title(f"sample: held top-plate samples, -1 dBFS, {points} points, DAC core extracted", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
