@@ -100,7 +100,7 @@ The first circuit was then read as netlists and benches, and a few blocks were r
    * - C3
      - A clean-clone CI took 77 minutes on 8 cores here, and a power run alone took 28 of signoff's 30 minutes.
      - serious
-     - The convert and power decks take the solver settings that the README names, checked level by level against the plain deck. The power bench measures two frames instead of four.
+     - The convert and power decks take the solver settings that the README names, checked level by level against the plain deck. The power bench measures two frames instead of four. On a slower machine CI then took 317 CPU-minutes, so the offset ramp takes 20 strobes with 5 ns steps, the sample record 64 points, and decide's trim run 1 ns steps, each checked against the longer run.
      - CI's time and CPU total in the README; ``doc/failures/benches.md`` for the comparison.
    * - C4
      - decide and offset loaded the comparator with a lumped MIM capacitor, reset by small standard switches and driven from PWL sources.

@@ -59,3 +59,11 @@ With the top-plate gate booster in the half, the first CI run read 20.9 uV of sa
 Fix: the bench's .noise runs on a copy of the sampling network held in track, whose top-plate gates take a DC level equal to the booster's own, read from the same bench's transient (2.46 to 2.66 V over the corners). The sampled noise reads 85.8, 69.1 and 106.3 uV at typical, slow and fast.
 
 Run: `signoff sim signoff/chusplit.toml noise`.
+
+## CI over its time on a slower machine
+
+A clean-clone CI with both drawn cells extracted took 50 minutes on this machine's 8 cores and 317 CPU-minutes in all, against 26 minutes and 166 CPU-minutes on the previous machine. The same offset run of the earlier commit took 45 s here and 21 s there, so the processor, not the circuit, made the difference. A 2-core machine of this speed would need about 160 minutes.
+
+Fix: the benches that are not whole conversions were cut to what their figures need. The offset ramp takes 20 strobes of 1.2 mV with 5 ns as the largest step (the rounding adds 0.35 mV rms, which can only raise the sigma). The sample record holds 64 points with the input in bin 31. decide's trim run, which reads only held voltages, takes 1 ns steps, and its measured run keeps 0.1 ns. The noise bench's transient takes 5 ns steps, and the convert run stops 30 ns after its codes are read. Each change was run beside the longer deck: the same offsets to 0.001 mV on two samples (the 20-strobe ramp moves a trip point by less than its step), SFDR 96.55 against 96.10 dB at typical, the same decision times at slow (with KLU, which decide now takes too), the same noise, and the same codes at typical, 0.13 V.
+
+Run: `signoff sim` of the offset (two samples), sample, decide, noise and convert decks at one corner each, with copies of each change, and `rusage all` in the convert deck (7935 time points, 72% of the CPU in device loading). `.options bypass=1` and Gear integration made convert slower, and a larger iteration limit did not change its time points.
