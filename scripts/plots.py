@@ -51,12 +51,12 @@ def plot_convert(spec, output):
 
 
 def plot_sample(spec, output):
-    records = [corner for corner in CORNERS if (spec / "sample" / corner / "samples.txt").exists()]
+    records = {corner: spec / "sample" / corner / "samples.txt" for corner in CORNERS}
+    records = {corner: path for corner, path in records.items() if path.exists()}
     if not records:
         raise SystemExit(f"no sample records under {spec}")
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in records:
-        path = spec / "sample" / corner / "samples.txt"
+    for corner, path in records.items():
         samples = spectrum.read(path)
         power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
         power[0] = 0.0

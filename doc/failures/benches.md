@@ -67,3 +67,11 @@ A clean-clone CI with both drawn cells extracted took 50 minutes on this machine
 Fix: the benches that are not whole conversions were cut to what their figures need. The offset ramp takes 20 strobes of 1.2 mV with 5 ns as the largest step (the rounding adds 0.35 mV rms, which can only raise the sigma). The sample record holds 64 points with the input in bin 31. decide's trim run, which reads only held voltages, takes 1 ns steps, and its measured run keeps 0.1 ns. The noise bench's transient takes 5 ns steps, and the convert run stops 30 ns after its codes are read. Each change was run beside the longer deck: the same offsets to 0.001 mV on two samples (the 20-strobe ramp moves a trip point by less than its step), SFDR 96.55 against 96.10 dB at typical, the same decision times at slow (with KLU, which decide now takes too), the same noise, and the same codes at typical, 0.13 V.
 
 Run: `signoff sim` of the offset (two samples), sample, decide, noise and convert decks at one corner each, with copies of each change, and `rusage all` in the convert deck (7935 time points, 72% of the CPU in device loading). `.options bypass=1` and Gear integration made convert slower, and a larger iteration limit did not change its time points.
+
+## A weight test left on the noise bench's old nodes
+
+When the noise bench moved its sampled-noise analysis onto a copy of the sampling network, `tests/test_weights.py` still looked for the weighted sum of the top plates under the old instance (`xh.xcore`), found nothing, and failed `make test` in CI.
+
+Fix: the test reads the weighted sums on the copy (`xtrack_core`), on both the P and the N side, and still requires the weights of the table.
+
+Run: `make test`.
