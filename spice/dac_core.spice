@@ -56,6 +56,7 @@ xmp_pa4 vinp in_off pa4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1
 xmn_pb4 vinp in_on pb4 vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 xmp_pb4 vinp in_off pb4 wellp sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
+* N side, the same sizes as the P side
 xmn_na0 vinn in_on na0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_na0 vinn in_off na0 welln sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78
 xmn_nb0 vinn in_on nb0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -170,16 +171,19 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xmp out in vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac_core_out1
 
+* strength 2
 .subckt dac_core_out2 in out vref vss
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp out in vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dac_core_out2
 
+* strength 4
 .subckt dac_core_out4 in out vref vss
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmp out in vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends dac_core_out4
 
+* sampling-element stages, strengths 1, 2 and 4, each device on its own gate
 .subckt dac_core_ts1 pgate ngate out vref vss
 xmn out ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp out pgate vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,6 +16,7 @@ xihx gp_pb gn_na vdd vss dac_driver_ts_inv
 xihy gp_na gn_pb vdd vss dac_driver_ts_inv
 .ends dac_driver_ts
 
+* sky130_fd_sc_hd nand2_1 sizes
 .subckt dac_driver_ts_nand2 a b out vdd vss
 xmna out a mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -23,6 +24,7 @@ xmpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xmpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac_driver_ts_nand2
 
+* sky130_fd_sc_hd inv_1 sizes
 .subckt dac_driver_ts_inv in out vdd vss
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -51,6 +51,7 @@ cwire_welln welln vss 10f
 cwire_en en vss 10f
 .ends sample_timing
 
+* inverter, sized at each instance, pfet twice the nfet
 .subckt sample_timing_inv in out vdd vss wn=0.42 wp=0.84
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -62,6 +63,7 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 p
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sample_timing_slow
 
+* nor2, minimum nfets, stacked pfets three times as wide
 .subckt sample_timing_nor2 a b out vdd vss
 xmna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

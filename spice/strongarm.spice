@@ -42,6 +42,7 @@ xdrvn dn outn vdd vss strongarm_inv wn=1 wp=0.42
 
 .ends strongarm
 
+* output inverter, sized at each instance
 .subckt strongarm_inv out in vdd vss wn=0.42 wp=0.84
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
