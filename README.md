@@ -23,7 +23,7 @@ chusplit is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for an industrial da
 
 ## Results
 
-Every figure is before calibration (the LMS is not built yet, so the logic uses nominal weights) and comes from CI's `signoff run` on a clean clone of commit 01d2039. The DAC core and the comparator are simulated from their extracted layouts (capacitance only) in every bench, and the other cells from their schematics. signoff's own tables call such a mixed run "schematic". The corners are the specification's: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 105 C. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Every figure is before calibration (the LMS is not built yet, so the logic uses nominal weights) and comes from CI's `signoff run` on a clean clone of commit a09d7c1. The DAC core and the comparator are simulated from their extracted layouts (capacitance only) in every bench, and the other cells from their schematics. signoff's own tables call such a mixed run "schematic". The corners are the specification's: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 105 C. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
@@ -59,9 +59,9 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 | `make convert` | builds the logic's d_cosim library and the two drawn cells, then runs the whole circuit at the typical corner (both halves on transistors, the DAC core and the comparator extracted, the logic in d_cosim under Verilator) at the eight levels of the convert rows, and prints both halves' codes (`code_a_lsb`, `code_b_lsb`) against the input (`input_lsb`) |
 | `make test` | builds everything, makes the venv and runs the tests: the weight-table checker, the measurement scripts, the logic's testbenches under Icarus and Verilator, synthesis in Yosys, the d_cosim smoke deck and the replay of the logic |
 
-`make convert` ends with exit status 1, because the agree row finds no model figure in the convert runs until the real-number model is built. The codes are printed all the same. `make convert CORNER=slow` runs another corner. CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` and its own time.
+`make convert` ends in an error (signoff sim exits 1, so make exits 2), because the agree row finds no model figure in the convert runs until the real-number model is built. The codes are printed all the same. Both commands were run as a new user would, in a fresh clone of commit a09d7c1 with an empty HOME: `make test` gave 99 passed, and `make convert` met the convert rows at all eight levels. `make convert CORNER=slow` runs another corner. CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` and its own time.
 
-A clean-clone CI run of commit 01d2039 took 38 minutes on this machine's 8 cores and 243 CPU-minutes in all (user 241.5, system 1.7, from `times` and `/usr/bin/time`). The 24 whole-circuit convert runs take 137 of those CPU-minutes, about 340 s each with eight side by side. Two convert runs side by side, as a 2-core machine runs them, took 287 s each, so a 2-core machine of this speed needs about 100 minutes. CI prints its own time and CPU total at the end.
+A clean-clone CI run of commit a09d7c1 took 38 minutes on this machine's 8 cores and 245 CPU-minutes in all (user 243.7, system 1.7, from `times` and `/usr/bin/time`). The 24 whole-circuit convert runs take 130 of those CPU-minutes, about 325 s each with eight side by side. Two convert runs side by side, as a 2-core machine runs them, took 287 s each, so a 2-core machine of this speed needs about 100 minutes. CI prints its own time and CPU total at the end.
 
 Two sweeps run outside CI and write their tables into `doc/`: `make crossings` (the crossed corners) and `make mismatch` (convert under mismatch draws). `make plots` redraws the datasheet's plots from the last whole signoff run, and `make layout-plots` the pictures of the drawn cells.
 

@@ -35,11 +35,11 @@ The DAC of each side has a sampling array of 128 units, range elements on the MS
 | sum of steps | 569.7 (568.1 at 25% LSB-node load) |
 | code step | 0.92 LSB |
 
-`python3 scripts/weights.py check spice/weights.toml` prints the table at 0% and 25% LSB-node load and at both cap corners, and checks the plan's conditions. In the extracted core of the CI run of commit 01d2039, each side's LSB node carries 28.0 fF to every net but the LSB array's bottom plates and the MSB node, against the 27.9 fF that the table's 3% leaves for wiring beside the LSB-node gate.
+`python3 scripts/weights.py check spice/weights.toml` prints the table at 0% and 25% LSB-node load and at both cap corners, and checks the plan's conditions. In the extracted core of the CI run of commit a09d7c1, each side's LSB node carries 28.0 fF to every net but the LSB array's bottom plates and the MSB node, against the 27.9 fF that the table's 3% leaves for wiring beside the LSB-node gate.
 
 ## Performance
 
-Every figure in this section is before calibration and comes from the clean-clone CI run of commit 01d2039 (`signoff run signoff/chusplit.toml`), with the DAC core and the comparator extracted and the other cells schematic. The corners are the specification's (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C; fast: ff, 1.98 V, 105 C). The README gives the rows and their limits. The table below adds what a designer needs beside them, with the bench that printed each figure.
+Every figure in this section is before calibration and comes from the clean-clone CI run of commit a09d7c1 (`signoff run signoff/chusplit.toml`), with the DAC core and the comparator extracted and the other cells schematic. The corners are the specification's (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C; fast: ff, 1.98 V, 105 C). The README gives the rows and their limits. The table below adds what a designer needs beside them, with the bench that printed each figure.
 
 | quantity | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- |
