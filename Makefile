@@ -3,7 +3,7 @@ CORNER ?= typical
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all weights test convert plots clean layouts layout-plots crossings mismatch
+.PHONY: all weights test convert plots clean layouts layout-plots crossings mismatch convergence
 all: weights cosim replay layouts
 
 # drawn cells: each layout/*.mk adds its GDS to layouts and its picture to layout-plots
@@ -23,6 +23,8 @@ rtl/chusplit_weights_pkg.sv: spice/weights.toml scripts/weights.py
 
 -include rtl/rtl.mk
 -include layout/*.mk
+-include model/*.mk
+-include flow/*.mk
 
 test: all $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +52,12 @@ crossings: all $(VENV)/installed
 	$(PYTHON) scripts/sweeps.py crossings build/sweeps/crossings/spec doc/crossings.md \
 	    --config benches/sweeps/crossings.toml \
 	    --source "signoff sim benches/sweeps/crossings.toml $(CROSSING_BENCHES) on commit $(REVISION), $(NETLISTS)"
+
+# calibration against training length, on one draw characterised by the last whole signoff run
+CONVERGENCE_RUN := build/signoff/chusplit/spec/calibrate/slow_sample_1
+convergence: all $(VENV)/installed
+	$(PYTHON) scripts/convergence.py $(CONVERGENCE_RUN)/model_parameters.txt doc/convergence.md doc/convergence.png \
+	    --source "characterised on transistors by the calibrate run at slow, sample 1, of the last whole signoff run; this sweep ran on commit $(REVISION)"
 
 mismatch: all $(VENV)/installed
 	-signoff sim benches/sweeps/mismatch.toml convert -j $(JOBS) --out build/sweeps/mismatch

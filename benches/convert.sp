@@ -3,16 +3,16 @@ chusplit convert: whole circuit on transistors, logic in d_cosim, one settling a
 .include ../spice/chusplit.spice
 .include chusplit_tb.inc
 
-.param vin=0.47 vamp=0 fin=1k
+* vin comes from the run's header
+.param vamp=0 fin=1k
 
 .options method=trap
-* ngspice cuts its truncation-error tolerance to 1 when XSPICE devices are present;
-* xtrtol=7 restores the default, and KLU replaces the sparse solver. Together they
-* take a run to a quarter of its CPU. Against the plain deck at all 24 levels and
-* corners, one code moved by one code step, at a level whose last decision is not
-* converged at the default tolerance either (doc/failures/benches.md). KLU breaks
-* .noise, so only the transient decks use it.
-.options xtrtol=7 klu
+* ngspice cuts its truncation-error tolerance to 1 when XSPICE devices are present.
+* xtrtol=12 and KLU take a run to about a fifth of that CPU. At xtrtol=25 the codes
+* moved by one step at 4 of 11 levels and the noiseless model no longer matched them;
+* at 12 it matched every level tried (doc/failures/benches.md). KLU breaks .noise, so
+* only the transient decks use it.
+.options xtrtol=12 klu
 .save v(vdd_src) v(track) v(dout_valid)
 + v(clk) v(rst_n) v(cal_en) v(dpa) v(dna) v(dpb) v(dnb)
 + v(hia0) v(hia1) v(hia2) v(hia3) v(hia4) v(hia5) v(hia6) v(hia7) v(hia8) v(hia9) v(hia10) v(hia11)

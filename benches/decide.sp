@@ -1,7 +1,8 @@
 chusplit decide: one half, 0.5 mV at the top plates right after a full-scale sample of the other sign
 .include ../spice/sar_half.spice
 
-* Each polarity takes one frame. The half samples an input just inside full scale
+* Each polarity takes a short frame of three track cycles and two strobes, because no
+* later strobe is read. The half samples an input just inside full scale
 * (vin = -1.2 V + eps_low, then +1.2 V - eps_high), the first strobe decides the
 * large residue, and then the bench moves the whole sampling array (steps 0 to 4)
 * by full scale. The second strobe sees eps times the top-plate attenuation plus
@@ -19,25 +20,25 @@ rbond vref_pad vref_wire 1
 lbond vref_wire vref 2n
 
 * input through 50 ohm a pin, changed in the hold phase of the first frame
-vinp vinp_src 0 pwl(0 {eps_low/2} 900n {eps_low/2} 950n {1.2 - eps_high/2})
-vinn vinn_src 0 pwl(0 {1.2 - eps_low/2} 900n {1.2 - eps_low/2} 950n {eps_high/2})
+vinp vinp_src 0 pwl(0 {eps_low/2} {4.6*tper} {eps_low/2} {4.6*tper+10n} {1.2 - eps_high/2})
+vinn vinn_src 0 pwl(0 {1.2 - eps_low/2} {4.6*tper} {1.2 - eps_low/2} {4.6*tper+10n} {eps_high/2})
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
 * logic pins through 100 ohm with 200 to 300 ps edges: rising clock edges at n T,
-* track for the first three cycles of each 16-cycle frame, strobes while clk is low
+* track for the first three cycles of each frame, strobes while clk is low
 vclk clk_src 0 pulse(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
 rclk clk_src clk 100
-vtrack track_src 0 pwl(0 {vdd} {3*tper} {vdd} {3*tper+0.3n} 0 {16*tper} 0 {16*tper+0.3n} {vdd}
-+ {19*tper} {vdd} {19*tper+0.3n} 0)
+vtrack track_src 0 pwl(0 {vdd} {3*tper} {vdd} {3*tper+0.3n} 0 {5*tper} 0 {5*tper+0.3n} {vdd}
++ {8*tper} {vdd} {8*tper+0.3n} 0)
 rtrack track_src track 100
-vcmp_en cmp_en_src 0 pwl(0 0 {3*tper+0.3n} 0 {3*tper+0.5n} {vdd} {16*tper} {vdd} {16*tper+0.2n} 0
-+ {19*tper+0.3n} 0 {19*tper+0.5n} {vdd})
+vcmp_en cmp_en_src 0 pwl(0 0 {3*tper+0.3n} 0 {3*tper+0.5n} {vdd} {5*tper} {vdd} {5*tper+0.2n} 0
++ {8*tper+0.3n} 0 {8*tper+0.5n} {vdd})
 rcmp_en cmp_en_src cmp_en 100
 
 * the sampling array moves 5 ns after the first strobe: down (lo) in frame 1, up (hi) in frame 2
-vlo lo_src 0 pwl(0 0 {3.5*tper+5n} 0 {3.5*tper+5.3n} {vdd} {16*tper} {vdd} {16*tper+0.3n} 0)
-vhi hi_src 0 pwl(0 0 {19.5*tper+5n} 0 {19.5*tper+5.3n} {vdd})
+vlo lo_src 0 pwl(0 0 {3.5*tper+5n} 0 {3.5*tper+5.3n} {vdd} {5*tper} {vdd} {5*tper+0.3n} 0)
+vhi hi_src 0 pwl(0 0 {8.5*tper+5n} 0 {8.5*tper+5.3n} {vdd})
 rlo lo_src lo 100
 rhi hi_src hi 100
 vidle idle 0 0
@@ -61,10 +62,10 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 .csparam tlarge_low = {3.5*tper}
 .csparam tsmall_low = {4.5*tper}
 .csparam tend_low = {5*tper}
-.csparam tlarge_high = {19.5*tper}
-.csparam tsmall_high = {20.5*tper}
-.csparam tend_high = {21*tper}
-.csparam tstop = {21.2*tper}
+.csparam tlarge_high = {8.5*tper}
+.csparam tsmall_high = {9.5*tper}
+.csparam tend_high = {10*tper}
+.csparam tstop = {10.2*tper}
 
 * KLU gave the same decision times as the sparse solver at slow, -40 and 105 C
 .options reltol=1e-4 vntol=1e-7 klu

@@ -3,13 +3,13 @@ chusplit offset: comparator trip point at the top plates of the real DAC core, s
 * The DAC core's top-plate gates reset the top plates to vcmt and open at 1.9 T. The
 * input gates then stay on, so the input ramp reaches the top plates through the
 * sampling array exactly as a sample does. The top plates are ramped from -12 mV to
-* +12 mV (tn - tp, the preamplifier's input) over 20 strobes, 1.2 mV a strobe, and
+* +12 mV (tn - tp, the preamplifier's input) over 12 strobes, 2 mV a strobe, and
 * the trip point is taken halfway between the inputs of the last strobe that gave
 * dn and the first that gave dp. The top-plate gates' charge injection is included, and
-* the step's rounding (0.35 mV rms) can only raise the sigma.
+* the step's rounding (0.58 mV rms) can only raise the sigma.
 
 .param tper = 62.5n
-.param strobes = 20
+.param strobes = 12
 .param span = 14.4m
 .param tramp = {4*tper}
 .param tstop = {tramp+(strobes+1)*tper}

@@ -7,8 +7,10 @@ chusplit power: whole circuit on transistors at 1 MS/s, supply and reference pow
 .param vin=0 vamp=2.0 fin=97.65625k
 
 .options method=trap
-* the convert bench's solver settings, which it shows leave every decision as it was
-.options xtrtol=7 klu
+* A looser truncation-error tolerance than the convert bench's: a decision that it moves
+* changes the charge drawn by one small step at most, and the power read 145.35 uW
+* against 145.5 uW at xtrtol=7.
+.options xtrtol=25 klu
 .save v(track) i(vsupply) i(vreference) v(vdd_src) v(vref_src)
 
 .control

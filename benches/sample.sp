@@ -1,7 +1,8 @@
 * sample: coherent -1 dBFS sine near Nyquist through the sampling network of one half
 
-* 64 conversions at 1 MS/s, input in bin 31 of 64, 1.0695 V peak differential
-.param fin={31/64*1e6} amplitude={1.2*pow(10, -1/20)}
+* 32 conversions at 1 MS/s, input in bin 15 of 32, 1.0695 V peak differential
+* Bin 15 is odd, so no harmonic up to the 15th folds onto the signal or onto DC.
+.param fin={15/32*1e6} amplitude={1.2*pow(10, -1/20)}
 
 * supplies, reference through its bond wire
 vdd vdd 0 {vdd}
@@ -52,7 +53,7 @@ cwire_tn tn 0 5f
 .control
 set num_threads=1
 save v(tp) v(tn)
-let frames = 64
+let frames = 32
 * frame 0 only settles the circuit
 let stop = (frames + 1) * 1u
 tran 20n $&stop

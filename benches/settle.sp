@@ -4,7 +4,7 @@
 * The half samples -1.2 V, so the whole sampling array moves from the input to mid
 * at the sampling instant, and then the 13 steps move in the order and direction of a
 * conversion of that input (steps 0 to 4 up, the rest alternating). The deck runs
-* twice: with steps one clock apart, and with the same steps 300 ns apart, whose
+* twice: with steps one clock apart, and with the same steps 150 ns apart, whose
 * values just before each next edge are the settled ones. The error of each state
 * is its first-run value 31 ns after its edge against its settled value.
 
@@ -99,7 +99,7 @@ xdut vinp vinn vref vdd 0 clk track cmp_en hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 h
 + lo11 lo12 lo13 lo14 lo15 lo16 lo17 lo18 dp dn sar_half
 
 .csparam tstop_fast = {3*tper+first+13*tper}
-.csparam tstop_slow = {3*tper+first+13*300n}
+.csparam tstop_slow = {3*tper+first+13*150n}
 
 .options reltol=1e-4 vntol=1e-7
 .control
@@ -121,16 +121,16 @@ while state < 14
   let state = state + 1
 end
 
-* second run, steps 300 ns apart: each state just before the next edge
-alterparam spacing = 300n
-alterparam first = 300n
+* second run, steps 150 ns apart: each state just before the next edge
+alterparam spacing = 150n
+alterparam first = 150n
 reset
 tran 1n $&tstop_slow
 let vd = v(xdut.tp) - v(xdut.tn)
 let settled = vector(14)
 let state = 0
 while state < 14
-  let at = 187.5n + state*300n + 299n
+  let at = 187.5n + state*150n + 149n
   meas tran v_state find vd at=$&at
   let settled[state] = v_state
   let state = state + 1

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan and who worked concrete cases through it. A second review of the plan added cases 10 to 12. Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it now. A row whose part is not built yet says so, and the same case stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan and who worked concrete cases through it. A second review of the plan added cases 10 to 12. Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Decisions are +1 or -1, so flipping a 1 LSB last step moves the code by 2 LSB. A half's quantization noise is then 0.58 LSB rms, the average misses 58 dB before any thermal noise, and a 0.03 LSB threshold difference between model and transistors flips a last decision.
      - serious
      - The last weight is at most 0.5 LSB over the whole bridge range (code step 0.95 LSB at 0% parasitic, 0.77 LSB at 25%). The shift step is 1.5 code steps, so the LSB-array shift elements put the halves' code grids half a code step apart.
-     - ``scripts/weights.py check`` and ``tests/test_weights.py``, including a failing table (``tests/cases/weights_fail.toml``); convert rows. The agree row and a model test of quantization noise wait for the model.
+     - ``scripts/weights.py check`` and ``tests/test_weights.py``, including a failing table (``tests/cases/weights_fail.toml``); convert rows; the agree row, whose noiseless model matched the transistor codes exactly at the levels run while it was built; ``tests/test_model.py`` quantization test (a half 0.27 LSB rms, the full-precision average 0.18, dout 0.19, at nominal weights).
    * - 2
      - Step k's latch was transparent from an SR latch that still held d(k-1), so its capacitor moved on the previous decision.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Under a long DC input the LMS fits each shift level's quantization pattern into the weights, and the SNDR falls by several dB.
      - serious
      - At least 64 shift levels, and the LMS adapts only after the shift-removed code has moved by more than a set amount.
-     - Not built yet (LMS and model). A model test whose training ends on 200 000 DC conversions stands in ``signoff/pending``.
+     - ``tests/test_model.py``: the same training with and without an ending of 200 000 DC conversions, frozen SNDR within 0.5 dB (0.02 dB lost on a draw). Without the movement and segment gates the same ending cost 10.7 dB.
    * - 6
      - An input beyond full scale saturates one half, and its equal decisions still enter the update.
      - serious
      - The LMS skips any conversion in which either half is saturated.
-     - Not built yet. A model test ending on 50 000 conversions at 1.3 V stands in ``signoff/pending``.
+     - ``tests/test_model.py``: an ending of 50 000 conversions at 1.3 V within 0.5 dB. That input is DC, so the movement gate holds it off too; case 12's clipping sine is what tests the saturation gate.
    * - 7
      - dout with 2 fractional bits spans -512 to +511.75 LSB, so +515.7 LSB wrapped to about -496.
      - moderate
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 9
      - The CI estimate left out the planted faults.
      - moderate
-     - Faults are aimed at short benches (decide now, agree once the model exists).
+     - Faults are aimed at short rows: the hold droop row, LVS, the logic bench, and an own model row at typical (calibrate_nominal, one run).
      - CI's own time, recorded in the README with the run that measured it.
    * - 10
      - The rising edge both moves the step pointer and resets the comparator. If the pointer moves first, the next step's latch sees the old dp; if dp falls first, the old latch can lose its 1. Zero-delay RTL in d_cosim sees only one order.
@@ -65,13 +65,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 11
      - An input that alternates between a few fixed levels (or a sine locked to the clock) passes the movement condition every time, so the LMS trains on a few points and fits their quantization pattern.
      - serious
-     - To be built with the LMS: the code range is divided into segments, and a segment that has adapted is blocked until a set number of other segments have adapted.
-     - Not built yet. Model test endings on two alternating levels and on a clock-locked sine stand in ``signoff/pending``.
+     - The code range is divided into 16 segments, and a segment that has adapted is blocked until 4 adaptations in other segments.
+     - ``tests/test_model.py`` endings of two alternating levels and of a sine locked to the clock, each within 0.5 dB. Without the segment gate they cost 0.86 and 1.24 dB.
    * - 12
      - The saturation check on the shift-removed codes misses a conversion in which only one half clips (peak 550 LSB with s = +24 gives codes inside the range but a false difference of 15 LSB).
      - serious
-     - To be built with the LMS: saturation is detected in each half before the shift is removed, as all 13 decisions equal, and blocks adaptation.
-     - Not built yet. A model over-range test with a sine peaking between the two halves' clipping levels stands in ``signoff/pending``.
+     - Saturation is detected in each half before the shift is removed, as all 13 decisions equal, and blocks adaptation.
+     - ``tests/test_model.py`` ending with a sine peaking between the halves' clipping levels, within 0.5 dB; without the saturation gate it cost 10.9 dB. ``tests/rtl/tb_chusplit_logic.sv`` skips for a saturated A and a saturated B.
 
 Review of the first circuit
 ---------------------------
@@ -137,3 +137,58 @@ The first circuit was then read as netlists and benches, and a few blocks were r
      - moderate
      - Read from d_cosim's source: the first warning comes from the logic's reset outputs, which XSPICE can only take after its first analog step, and the other from an analog step that ends before the time the co-simulator has already reached, which d_cosim cannot take back. Neither is in the shim's control, and the Icarus route stalls in d_cosim. Every convert run instead replays its logic inputs into the RTL alone under Icarus and fails if any step's drive, the shift or the codes differ.
      - ``scripts/replay.py`` after every convert run, with ``tests/test_replay.py``; ``doc/failures/benches.md``.
+
+Review of the calibration and the model
+---------------------------------------
+
+The LMS, the real-number model, the block characterisation and the logic's flow were read and run against cases built to break them while they were written. Each row gives what was found, what the design does now, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The first LMS and code unit worked in parallel: 38 weight adders, two 19-input code sums and a 42-way read mux, about 19 000 cells and 0.147 mm2 of cell area, five times one half's DAC core, and more than an hour of CPU in the stock flow.
+     - serious
+     - A serial datapath whose weights rotate past one adder a lane, in each half's decision order, with the same update rule and timing of the codes.
+     - the flow rows and the logic's area; ``tests/rtl/tb_chusplit_logic.sv`` against its reference of the update.
+   * - M2
+     - Each step latch, written as a clear by track and a set by the comparator, synthesised to a D latch whose data input rose as its enable closed when track fell. In the routed netlist's simulation both latches of nearly every step set at the start of a conversion (4 264 cases in 164 conversions, every code wrong). RTL simulation cannot see it, and static timing does not.
+     - serious
+     - Each step holds a set-only flip-flop clocked by its own set condition and cleared by track, so no data input races an enable.
+     - the flow script's gate-level simulation of the routed netlist, which fails the flow on any step driven hi and lo at once or any code more than 4 LSB off.
+   * - M3
+     - The whole-circuit deck kept its own ``.param vin``, which in the command bench came after the run's header and won: every level converted 0.47 V.
+     - serious
+     - The deck takes vin from the header, and the command fails on a deck that sets any parameter of the header.
+     - ``tests/test_characterise.py``.
+   * - M4
+     - The testbench include names ``$ROOT`` for the d_cosim library, which ngspice does not expand; d_cosim loaded nothing, ngspice exited 0 and the codes read mid-rail.
+     - serious
+     - The command inlines that include with the path set, and fails on d_cosim's "failed to load simulation binary".
+     - ``tests/test_characterise.py``; ``scripts/codes.py`` rejects a code bit at neither rail.
+   * - M5
+     - At xtrtol=25 the whole-circuit run moved decisions near their threshold, and the noiseless model, which had matched xtrtol=7 exactly, read 0.88 to 0.94 LSB off at 7 of 8 levels at slow.
+     - serious
+     - xtrtol=12, at which the model matched every level tried.
+     - the agree row at every level and corner.
+   * - M6
+     - The model's weights come from a move of each element from mid to hi only. Its move to lo differs by the mismatch of its a and b halves.
+     - minor
+     - Accepted: about 0.07 LSB rms for the largest element with the kit's MIM mismatch, a constant offset and a weight error of half that, both far below the quantization noise. The lo moves would double the characterisation's largest deck.
+     - the calibrate row's SNDR before calibration; agree, where the two moves are equal without mismatch.
+   * - M7
+     - The LMS settles on least-squares weights, which sit 0.12 to 0.16 LSB below the true ones for the last two steps.
+     - minor
+     - Inherent to the estimator; the code error it leaves is far below the quantization noise.
+     - the logic bench, which bounds the last two steps at 0.25 LSB and the others at 0.1 LSB.
+   * - M8
+     - A calibrate run without mismatch (the own row calibrate_nominal) has no seed.
+     - minor
+     - Such a run takes seed 1 for the model's noise.
+     - calibrate_nominal.

@@ -5,6 +5,9 @@ module chusplit_cosim (
   output wire [123:0] dout
 );
 
+  // The register port is for the model's benches and stays out of the decks
+  wire [31:0] unused_reg_data;
+
   chusplit_logic logic_unit (
     .clk        (din[0]),
     .rst_n      (din[1]),
@@ -23,7 +26,9 @@ module chusplit_cosim (
     .dout_ovr   (dout[90]),
     .dout_valid (dout[91]),
     .code_a     (dout[107:92]),
-    .code_b     (dout[123:108])
+    .code_b     (dout[123:108]),
+    .reg_addr   (6'd0),
+    .reg_data   (unused_reg_data)
   );
 
 endmodule

@@ -1,11 +1,20 @@
-// chusplit SAR logic: sequencer, both halves' steps, shift LFSR and code unit.
-// A conversion is a frame of 16 clock cycles, three of track and then one slot
-// for each of the 13 steps. Decisions are registered as the frame ends and the
-// codes appear one cycle later, with dout_valid.
+// chusplit SAR logic: sequencer, both halves' steps, shift LFSR, code unit and
+// LMS. A conversion is a frame of 16 clock cycles, three of track and then one
+// slot for each of the 13 steps. The code unit sums each half's weights as the
+// slots decide and gives the codes with dout_valid one cycle after the frame
+// ends. The LMS works out its move by cycle 3, and the weights take it as they
+// pass the head of their lanes in the next decision phase.
 
 module chusplit_logic
   import chusplit_weights_pkg::*;
-(
+#(
+  parameter int MU_FAST_SHIFT    = 7,
+  parameter int MU_SHIFT         = 11,
+  parameter int FAST_ADAPTATIONS = 8192,
+  parameter int MOVE_LSB         = 8,
+  parameter int SEGMENT_BITS     = 4,
+  parameter int SEGMENT_HOLD     = 4
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cal_en,
@@ -23,18 +32,14 @@ module chusplit_logic
   output logic        dout_ovr,
   output logic        dout_valid,
   output logic [15:0] code_a,
-  output logic [15:0] code_b
+  output logic [15:0] code_b,
+  input  logic [5:0]  reg_addr,
+  output logic [31:0] reg_data
 );
 
-  // Weight tables, 32 bits an entry
-  localparam logic [32*STEPS-1:0]  STEP_TABLE  = NOMINAL_STEP;
-  localparam logic [32*SHIFTS-1:0] SHIFT_TABLE = NOMINAL_SHIFT;
-  localparam logic [32*STEPS-1:0]  ORDER_A_TABLE = ORDER_A;
-  localparam logic [32*STEPS-1:0]  ORDER_B_TABLE = ORDER_B;
-
-  // Calibration has no effect until the LMS is in
-  logic unused_cal_en;
-  assign unused_cal_en = cal_en;
+  // Step orders, 32 bits an entry
+  localparam logic [32*STEPS-1:0] ORDER_A_TABLE = ORDER_A;
+  localparam logic [32*STEPS-1:0] ORDER_B_TABLE = ORDER_B;
 
   // Reset, asynchronous assertion and synchronous release
   logic [1:0] reset_sync;
@@ -82,6 +87,8 @@ module chusplit_logic
   end
 
   // Halves, B with its own order and the opposite shift
+  logic [STEPS-1:0]  lo_slot_a;
+  logic [STEPS-1:0]  lo_slot_b;
   logic [STEPS-1:0]  decision_a;
   logic [STEPS-1:0]  decision_b;
   logic [SHIFTS-1:0] decision_shift_a;
@@ -100,6 +107,7 @@ module chusplit_logic
     .dn             (dn_a),
     .hi             (hi_a),
     .lo             (lo_a),
+    .lo_slot        (lo_slot_a),
     .decision       (decision_a),
     .decision_shift (decision_shift_a)
   );
@@ -117,6 +125,7 @@ module chusplit_logic
     .dn             (dn_b),
     .hi             (hi_b),
     .lo             (lo_b),
+    .lo_slot        (lo_slot_b),
     .decision       (decision_b),
     .decision_shift (decision_shift_b)
   );
@@ -130,23 +139,68 @@ module chusplit_logic
     else
       decided <= frame_end;
 
-  chusplit_code code_unit (
+  logic signed [WEIGHT_BITS:0] move_up;
+  logic signed [WEIGHT_BITS:0] move_down;
+  logic signed [WEIGHT_BITS:0] remainder;
+  logic [31:0]                 weight_data;
+  logic signed [31:0]          x_a;
+  logic signed [31:0]          x_b;
+
+  chusplit_code #(
+    .ORDER_A_TABLE (ORDER_A_TABLE),
+    .ORDER_B_TABLE (ORDER_B_TABLE)
+  ) code_unit (
     .clk,
-    .rst_n          (reset_n),
-    .load           (decided),
+    .rst_n       (reset_n),
+    .rotate      (cmp_en),
+    .slot,
+    .load        (decided),
+    .lo_slot_a,
+    .lo_slot_b,
     .decision_a,
     .decision_b,
-    .shift_a        (decision_shift_a),
-    .shift_b        (decision_shift_b),
-    .step_weight_a  (STEP_TABLE),
-    .step_weight_b  (STEP_TABLE),
-    .shift_weight_a (SHIFT_TABLE),
-    .shift_weight_b (SHIFT_TABLE),
+    .shift       (shift_state),
+    .shift_last  (decision_shift_a),
+    .move_up,
+    .move_down,
+    .remainder,
+    .reg_addr,
+    .weight_data,
+    .x_a,
+    .x_b,
     .code_a,
     .code_b,
     .dout,
     .dout_ovr,
     .dout_valid
+  );
+
+  // Calibration, from the codes just loaded
+  chusplit_lms #(
+    .MU_FAST_SHIFT    (MU_FAST_SHIFT),
+    .MU_SHIFT         (MU_SHIFT),
+    .FAST_ADAPTATIONS (FAST_ADAPTATIONS),
+    .MOVE_LSB         (MOVE_LSB),
+    .SEGMENT_BITS     (SEGMENT_BITS),
+    .SEGMENT_HOLD     (SEGMENT_HOLD)
+  ) lms (
+    .clk,
+    .rst_n       (reset_n),
+    .cal_en,
+    .load        (decided),
+    .decision_a,
+    .decision_b,
+    .shift_a     (decision_shift_a),
+    .shift_b     (decision_shift_b),
+    .x_a,
+    .x_b,
+    .dout,
+    .move_up,
+    .move_down,
+    .remainder,
+    .reg_addr,
+    .weight_data,
+    .reg_data
   );
 
 endmodule

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sndr  # noqa: E402
 import spectrum  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
@@ -23,9 +24,10 @@ def convert_points(spec):
     found = {}
     for folder in sorted((spec / "convert").glob("*_vin_*")):
         corner, vin = re.fullmatch(r"(\w+?)_vin_(.+)", folder.name).groups()
-        values = dict(line.split(" = ") for line in (folder / "post.log").read_text().splitlines() if " = " in line)
+        values = dict(line.split(" = ") for line in (folder / "command.log").read_text().splitlines() if " = " in line)
         target = float(values["input_lsb"])
-        found.setdefault(corner, []).append((float(vin), float(values["code_a_lsb"]) - target, float(values["code_b_lsb"]) - target))
+        found.setdefault(corner, []).append((float(vin), float(values["code_a_lsb"]) - target, float(values["code_b_lsb"]) - target,
+                                             float(values["model_code_a_lsb"]) - target, float(values["model_code_b_lsb"]) - target))
     if not found:
         raise SystemExit(f"no convert runs under {spec}")
     return {corner: sorted(points) for corner, points in found.items()}
@@ -37,13 +39,15 @@ def plot_convert(spec, output):
     for corner, style in zip(CORNERS, ("o", "s", "^")):
         if corner not in points:
             continue
-        vin, error_a, error_b = np.array(points[corner]).T
+        vin, error_a, error_b, model_a, model_b = np.array(points[corner]).T
         axis.plot(vin, error_a, style + "-", label=f"A, {corner}")
         axis.plot(vin, error_b, style + "--", label=f"B, {corner}", fillstyle="none")
+        axis.plot(vin, model_a, "k.", markersize=3)
+        axis.plot(vin, model_b, "k.", markersize=3)
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("code minus input (LSB)")
-    axis.set_title("convert: both halves on transistors, DAC core and comparator extracted, nominal weights", fontsize=9)
+    axis.set_title("convert: transistors (DAC core, comparator extracted) and model (dots), nominal weights", fontsize=9)
     axis.legend(fontsize=7, ncol=3)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -74,6 +78,27 @@ def plot_sample(spec, output):
     figure.savefig(output)
 
 
+def plot_calibrate(spec, output, run="slow_sample_1"):
+    folder = spec / "calibrate" / run
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for name, label in (("before", "before calibration"), ("after", "after 250 000 training conversions")):
+        codes = sndr.read(folder / f"sine_{name}.txt")["dout"]
+        result = sndr.sndr(codes)
+        power = np.abs(np.fft.rfft((codes - codes.mean()) * np.hanning(len(codes)))) ** 2
+        power[0] = 0.0
+        relative = 10 * np.log10(np.maximum(power / power.max(), 1e-15))
+        axis.plot(np.arange(len(power)) / len(codes), relative, linewidth=0.6,
+                  label=f"{label}, SNDR {result['sndr_db']:.1f} dB")
+    axis.set_xlabel("frequency / fs")
+    axis.set_ylabel("dB below the signal")
+    axis.set_ylim(-130, 5)
+    axis.set_title(f"model, -1 dBFS sine, dout, Hann window for the picture; calibrate {run.replace('_', ' ')}", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a signoff run, such as build/signoff/chusplit/spec")
@@ -81,6 +106,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     plot_convert(args.spec, args.out / "convert_error.png")
     plot_sample(args.spec, args.out / "sample_spectrum.png")
+    plot_calibrate(args.spec, args.out / "calibrate_spectrum.png")
     return 0
 
 

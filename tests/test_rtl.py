@@ -1,4 +1,4 @@
-"""Logic: testbenches, synthesis, the d_cosim library in ngspice, and planted bugs."""
+"""Logic: testbenches, synthesis, the reset test, the d_cosim library in ngspice, and planted bugs."""
 import math
 import pathlib
 import re
@@ -12,9 +12,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "chusplit_weights_pkg.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_chusplit_logic.sv"
+RESET_BENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
+LMS_FAULT = ROOT / "tests" / "faults" / "lms_b_update_sign.patch"
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 MODULES = ["chusplit_lfsr.sv", "chusplit_sequencer.sv", "chusplit_sar_steps.sv",
-           "chusplit_code.sv", "chusplit_logic.sv"]
+           "chusplit_code.sv", "chusplit_lms.sv", "chusplit_logic.sv"]
 
 VDD = 1.8
 LFSR_SEED = 0xACE1
@@ -47,8 +49,82 @@ def test_rtl_benches():
 def test_rtl_synthesis():
     make("rtl-synth")
     stat = (ROOT / "build" / "rtl" / "synth" / "stat.txt").read_text()
-    latches = sum(int(count) for count in re.findall(r"(\d+)\s+\$_DLATCH_\w+", stat))
-    assert latches == 2 * 2 * len(tables()["NOMINAL_STEP"]), stat
+    assert "$_DLATCH" not in stat and " cells" in stat, stat
+    # Each step's two stores are flops clocked by their set conditions
+    stores = (ROOT / "build" / "rtl" / "synth" / "stores.txt").read_text()
+    assert re.fullmatch(r"\s*(\d+) objects\.\s*", stores), stores
+    assert int(stores.split()[0]) == 2 * 2 * len(tables()["NOMINAL_STEP"]), stores
+
+
+# LMS parameters: the weights must keep two fractional bits below the slow mu
+
+def lint_logic(*overrides):
+    return subprocess.run(["verilator", "--lint-only", "-Wno-fatal", "-Werror-USERFATAL", "--top-module", "chusplit_logic",
+                           *overrides, str(PACKAGE), *[str(RTL / module) for module in MODULES]],
+                          capture_output=True, text=True)
+
+
+def test_lms_fraction_check():
+    assert lint_logic("-GMU_SHIFT=14").returncode == 0
+    refused = lint_logic("-GMU_SHIFT=15")
+    assert refused.returncode != 0 and "fractional bits" in refused.stderr, refused.stderr[-2000:]
+    refused = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", "-s", "chusplit_logic", "-Pchusplit_logic.MU_SHIFT=15",
+                              str(PACKAGE), *[str(RTL / module) for module in MODULES]], capture_output=True, text=True)
+    assert refused.returncode != 0 and "fractional bits" in refused.stdout + refused.stderr
+
+
+# Reset test
+
+def test_reset_test_prints_one_count():
+    output = make("-s", "--no-print-directory", "reset-test")
+    assert output.splitlines() == ["unknown_outputs = 0"], output
+
+
+def run_reset_bench(rtl, tmp_path):
+    image = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(PACKAGE),
+                    *[str(rtl / module) for module in MODULES], str(RESET_BENCH)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    counts = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.M)
+    assert len(counts) == 1, result.stdout[-2000:]
+    return int(counts[0])
+
+
+# A register left out of the reset, one that shows directly and one that shows
+# only through the segment gate
+UNRESET = {
+    "adapted": "      adapted       <= 1'b0;\n",
+    "history_valid": "      history_valid <= '0;\n",
+}
+
+
+@pytest.mark.parametrize("name", sorted(UNRESET))
+def test_reset_test_counts_unreset_register(name, tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for module in MODULES:
+        shutil.copy(RTL / module, rtl / module)
+    text = (rtl / "chusplit_lms.sv").read_text()
+    assert text.count(UNRESET[name]) == 1, f"{name} reset line not found"
+    (rtl / "chusplit_lms.sv").write_text(text.replace(UNRESET[name], ""))
+    assert run_reset_bench(rtl, tmp_path) > 0
+
+
+# The planted logic fault of the project, applied as a patch to a copy
+
+def test_lms_fault_fails_bench(tmp_path):
+    shutil.copytree(RTL, tmp_path / "rtl")
+    text = LMS_FAULT.read_text()
+    assert text.lower().startswith("deliberate test bug"), text[:200]
+    subprocess.run(["patch", "-p1", "-i", str(LMS_FAULT)], cwd=tmp_path, check=True, capture_output=True)
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "rtl" / "chusplit_weights_pkg.sv"),
+                    *[str(tmp_path / "rtl" / module) for module in MODULES], str(BENCH)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image), "+stop_after=1"], capture_output=True, text=True)
+    assert result.returncode != 0, "the LMS fault passed the testbench"
+    first = next(line for line in result.stdout.splitlines() if line.startswith("FAIL"))
+    assert "register" in first, first
 
 
 # d_cosim smoke deck
@@ -198,16 +274,27 @@ def test_cosim_elements_and_codes(smoke_figures):
 
 # Planted bugs: each must fail the testbench
 
+STORE_HI = """    always_ff @(posedge set_hi or posedge track)
+      if (track)
+        held_hi <= 1'b0;
+      else
+        held_hi <= 1'b1;"""
+STORE_LO = """    always_ff @(posedge set_lo or posedge track)
+      if (track)
+        held_lo <= 1'b0;
+      else
+        held_lo <= 1'b1;"""
+
 PLANTED = {
     # A step shows the previous step's decision until its own arrives
     "previous_decision": (
         [("chusplit_sar_steps.sv", "    assign open = ~clk & slot[i] & armed[i];",
           "    assign open = ~clk & slot[i] & armed[i];\n    logic last;\n"
           "    always_latch if (track) last = 1'b0; else if (dp) last = 1'b1; else if (dn) last = 1'b0;"),
-         ("chusplit_sar_steps.sv", "else if (open && dp && !held_lo)\n        held_hi = 1'b1;",
-          "else if (open)\n        held_hi = last;"),
-         ("chusplit_sar_steps.sv", "else if (open && dn && !held_hi)\n        held_lo = 1'b1;",
-          "else if (open)\n        held_lo = !last;")],
+         ("chusplit_sar_steps.sv", STORE_HI,
+          "    always_latch if (track) held_hi = 1'b0; else if (open) held_hi = last;"),
+         ("chusplit_sar_steps.sv", STORE_LO,
+          "    always_latch if (track) held_lo = 1'b0; else if (open) held_lo = !last;")],
         "without its own decision"),
     # Latch open in the whole slot, so the next step takes a stale output
     "pointer_race": (
@@ -215,10 +302,10 @@ PLANTED = {
         "without its own decision"),
     # Transparent latch, so a comparator reset before the edge loses the decision
     "reset_race": (
-        [("chusplit_sar_steps.sv", "else if (open && dp && !held_lo)\n        held_hi = 1'b1;",
-          "else if (open)\n        held_hi = dp;"),
-         ("chusplit_sar_steps.sv", "else if (open && dn && !held_hi)\n        held_lo = 1'b1;",
-          "else if (open)\n        held_lo = dn;")],
+        [("chusplit_sar_steps.sv", STORE_HI,
+          "    always_latch if (track) held_hi = 1'b0; else if (open) held_hi = dp;"),
+         ("chusplit_sar_steps.sv", STORE_LO,
+          "    always_latch if (track) held_lo = 1'b0; else if (open) held_lo = dn;")],
         "expected hi"),
     "no_default": (
         [("chusplit_sar_steps.sv", "        unresolved <= 1'b1;", "        unresolved <= 1'b0;")],
@@ -240,10 +327,36 @@ PLANTED = {
     "shift_frozen": (
         [("chusplit_logic.sv", ".advance (frame_start)", ".advance (1'b0)")],
         "expected hi"),
+    # Sums start at zero instead of half a code step, so the codes are truncated
     "code_truncated": (
-        [("chusplit_code.sv", "code_a_full = (x_a + (32'sd1 <<< (WEIGHT_FRAC - CODE_FRAC - 1)))",
-          "code_a_full = (x_a)")],
+        [("chusplit_code.sv", "end else if (slot[0]) begin\n      sum_a  <= CODE_HALF;\n      sum_b  <= CODE_HALF;",
+          "end else if (slot[0]) begin\n      sum_a  <= '0;\n      sum_b  <= '0;")],
         "codes"),
+    # mu e rounded down, which biases every weight
+    "lms_floor": (
+        [("chusplit_lms.sv", "assign biased = (ERROR_BITS+1)'(error) + half_unit - (ERROR_BITS+1)'(error < 0);",
+          "assign biased = (ERROR_BITS+1)'(error);")],
+        "register"),
+    # The rest of the sum change is dropped, so the sum drifts
+    "lms_remainder_dropped": (
+        [("chusplit_code.sv", " - (slot[STEP_ZERO_SLOT] ? remainder : '0);", ";")],
+        "register"),
+    # o and the counters move a cycle early, while the weights still rest
+    "lms_update_early": (
+        [("chusplit_lms.sv", "end else if (phase[2]) begin", "end else if (phase[1]) begin")],
+        "register"),
+    # Lane S turns with lanes A and B, so its words come home one place off
+    "lane_s_turns_in_last_slot": (
+        [("chusplit_code.sv", "      if (!slot[STEPS-1]) begin\n        for (int p = 0; p < LANE_S - 1; p++)",
+          "      begin\n        for (int p = 0; p < LANE_S - 1; p++)")],
+        "register"),
+    "lms_segment_ignored": (
+        [("chusplit_lms.sv", "assign blocked = |match;", "assign blocked = 1'b0;")],
+        "register"),
+    "lms_saturation_of_a_only": (
+        [("chusplit_lms.sv", "saturated <= &decision_a || !(|decision_a) || &decision_b || !(|decision_b);",
+          "saturated <= &decision_a || !(|decision_a);")],
+        "register"),
 }
 
 

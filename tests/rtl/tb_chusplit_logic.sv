@@ -10,6 +10,17 @@ module tb_chusplit_logic;
   localparam logic [15:0] LFSR_SEED = 16'hACE1;
   localparam int ELEMENTS = STEPS + SHIFTS;
 
+  // LMS parameters of the DUT. The product defaults, except that mu turns slow
+  // after 64 adapting conversions so that the testbench reaches both values.
+  localparam int MU_FAST_SHIFT = 8;
+  localparam int MU_SHIFT = 12;
+  localparam int FAST_ADAPTATIONS = 64;
+  localparam int MOVE_LSB = 8;
+  localparam int SEGMENT_BITS = 4;
+  localparam int SEGMENT_HOLD = 4;
+  // e is clipped at 1024 LSB
+  localparam int ERROR_LIMIT = 1 << 26;
+
   // Record of each step in the running conversion
   localparam int NONE = 0;
   localparam int PLUS = 1;
@@ -35,8 +46,8 @@ module tb_chusplit_logic;
     return half ? ORDER_B[32*i +: 32] : ORDER_A[32*i +: 32];
   endfunction
 
-  function automatic real element_weight(input int e);
-    return (e < STEPS ? step_weight(e) : shift_weight(e - STEPS)) / 65536.0;
+  function automatic int nominal_weight(input int e);
+    return e < STEPS ? step_weight(e) : shift_weight(e - STEPS);
   endfunction
 
   // Repeatable random numbers, the same in every simulator
@@ -80,12 +91,18 @@ module tb_chusplit_logic;
   logic        dout_valid;
   logic [15:0] code_a;
   logic [15:0] code_b;
+  logic [5:0]  reg_addr = '0;
+  logic [31:0] reg_data;
 
-  chusplit_logic dut (
+  chusplit_logic #(
+    .MU_FAST_SHIFT (MU_FAST_SHIFT), .MU_SHIFT (MU_SHIFT), .FAST_ADAPTATIONS (FAST_ADAPTATIONS),
+    .MOVE_LSB (MOVE_LSB), .SEGMENT_BITS (SEGMENT_BITS), .SEGMENT_HOLD (SEGMENT_HOLD)
+  ) dut (
     .clk, .rst_n, .cal_en,
     .dp_a (dp[0]), .dn_a (dn[0]), .dp_b (dp[1]), .dn_b (dn[1]),
     .track, .cmp_en, .hi_a, .lo_a, .hi_b, .lo_b,
-    .dout, .dout_ovr, .dout_valid, .code_a, .code_b
+    .dout, .dout_ovr, .dout_valid, .code_a, .code_b,
+    .reg_addr, .reg_data
   );
 
   function automatic logic [18:0] hi_of(input int half);
@@ -131,6 +148,16 @@ module tb_chusplit_logic;
   real second_delay [0:2*STEPS-1];
   real late_extra = 0.0;
   bit  natural_run = 1'b1;
+  bit  closed_loop = 1'b1;
+
+  // Each half's DAC in LSB, the nominal table unless a test gives it a mismatch
+  real true_weight [0:2*ELEMENTS-1];
+
+  task automatic set_true_weights(input real spread);
+    for (int half = 0; half < 2; half++)
+      for (int e = 0; e < ELEMENTS; e++)
+        true_weight[half*ELEMENTS + e] = nominal_weight(e) / 65536.0 * (1.0 + random_real(-spread, spread));
+  endtask
 
   task automatic set_natural(input real vin_a, input real vin_b);
     vin[0] = vin_a;
@@ -184,17 +211,225 @@ module tb_chusplit_logic;
   int conversions = 0;
   int natural_checked = 0;
 
-  // Reference code of one half, in LSB times 2**16
+  // LMS reference, the update rule written out: e = xB - xA - o, mu e rounded to
+  // nearest with ties away from zero, every weight of A moved by mu e along its
+  // own decision and every weight of B against it, o moved by mu e, the mean of
+  // the 38 moves taken off every weight, and what is left of the sum change put
+  // on step 0 of A. The reference takes the update as the frame ends, when the
+  // DUT's rings have carried every weight past their head once.
+  longint weight_ref [0:2*ELEMENTS-1];
+  longint offset_ref = 0;
+  longint adaptations_ref = 0;
+  longint conversions_ref = 0;
+  bit     adapted_ref = 1'b0;
+  int     last_position_ref = 0;
+  int     history_ref [0:SEGMENT_HOLD-1];
+  int     history_count = 0;
+  bit     cal_seen [0:1];
+  bit     registers_known = 1'b0;
+  longint nominal_sum = 0;
+
+  bit     update_pending = 1'b0;
+  bit     pending_enabled;
+  bit     pending_adapt;
+  longint pending_move [0:2*ELEMENTS-1];
+  longint pending_step;
+  int     pending_position;
+  int     pending_segment;
+
+  // Coverage of the LMS
+  int covered_adapt_fast = 0;
+  int covered_adapt_slow = 0;
+  int covered_saturated_only [0:1];
+  int covered_movement_only = 0;
+  int covered_blocked_only = 0;
+  int covered_reopened = 0;
+  int covered_frozen = 0;
+  int covered_clipped = 0;
+  int covered_remainder = 0;
+  int covered_mean_positive = 0;
+  int covered_mean_negative = 0;
+  int covered_reset_after_adapt = 0;
+  bit segment_was_blocked [0:(1 << SEGMENT_BITS)-1];
+
+  task automatic lms_reset();
+    bit moved_away;
+    moved_away = 1'b0;
+    nominal_sum = 0;
+    for (int j = 0; j < 2 * ELEMENTS; j++) begin
+      if (registers_known && weight_ref[j] != nominal_weight(j % ELEMENTS))
+        moved_away = 1'b1;
+      weight_ref[j] = nominal_weight(j % ELEMENTS);
+      nominal_sum += weight_ref[j];
+    end
+    if (moved_away)
+      covered_reset_after_adapt++;
+    offset_ref = 0;
+    adaptations_ref = 0;
+    conversions_ref = 0;
+    adapted_ref = 1'b0;
+    last_position_ref = 0;
+    history_count = 0;
+    cal_seen[0] = 1'b0;
+    cal_seen[1] = 1'b0;
+    update_pending = 1'b0;
+    for (int s = 0; s < (1 << SEGMENT_BITS); s++)
+      segment_was_blocked[s] = 1'b0;
+    registers_known = 1'b1;
+  endtask
+
+  // Reference codes, from the reference's weights
+  function automatic bit element_up(input int half, input int e);
+    if (e < STEPS)
+      return pending_decision[half*STEPS + e] != MINUS;
+    else
+      return pending_shift[e - STEPS] ^ half[0];
+  endfunction
+
   function automatic longint half_sum(input int half);
     longint sum = 0;
-    for (int k = 0; k < STEPS; k++)
-      sum += pending_decision[half*STEPS + k] == MINUS ? -step_weight(k) : step_weight(k);
-    for (int i = 0; i < SHIFTS; i++)
-      sum += (pending_shift[i] ^ half[0]) ? shift_weight(i) : -shift_weight(i);
+    for (int e = 0; e < ELEMENTS; e++)
+      sum += element_up(half, e) ? weight_ref[half*ELEMENTS + e] : -weight_ref[half*ELEMENTS + e];
     return sum;
   endfunction
 
-  task automatic form_codes();
+  function automatic bit half_saturated(input int half);
+    int minus;
+    minus = 0;
+    for (int k = 0; k < STEPS; k++)
+      minus += pending_decision[half*STEPS + k] == MINUS;
+    return minus == 0 || minus == STEPS;
+  endfunction
+
+  // The update of one conversion, kept until the frame ends
+  task automatic lms_form(input longint x_a, input longint x_b, input int position, input bit enabled);
+    longint error;
+    longint change;
+    longint mean;
+    longint left;
+    longint total;
+    bit     saturated [0:1];
+    bit     moved;
+    bit     blocked;
+    bit     clipped;
+    int     shift;
+
+    error = x_b - x_a - offset_ref;
+    clipped = error >= ERROR_LIMIT || error < -ERROR_LIMIT;
+    if (error >= ERROR_LIMIT)
+      error = ERROR_LIMIT - 1;
+    if (error < -ERROR_LIMIT)
+      error = -ERROR_LIMIT;
+
+    saturated[0] = half_saturated(0);
+    saturated[1] = half_saturated(1);
+    moved = position - last_position_ref > 4 * MOVE_LSB || last_position_ref - position > 4 * MOVE_LSB;
+    pending_segment = (position & 12'hfff) >> (12 - SEGMENT_BITS);
+    blocked = 1'b0;
+    for (int i = 0; i < history_count; i++)
+      if (history_ref[i] == pending_segment)
+        blocked = 1'b1;
+    pending_adapt = enabled && !saturated[0] && !saturated[1] && moved && !blocked;
+    pending_enabled = enabled;
+    pending_position = position;
+
+    shift = adaptations_ref < FAST_ADAPTATIONS ? MU_FAST_SHIFT : MU_SHIFT;
+    if (error >= 0)
+      pending_step = (error + (longint'(1) << (shift - 1))) >>> shift;
+    else
+      pending_step = -((-error + (longint'(1) << (shift - 1))) >>> shift);
+
+    change = 0;
+    for (int half = 0; half < 2; half++)
+      for (int e = 0; e < ELEMENTS; e++) begin
+        longint move;
+        move = element_up(half, e) ? pending_step : -pending_step;
+        if (half == 1)
+          move = -move;
+        pending_move[half*ELEMENTS + e] = move;
+        change += move;
+      end
+    // change is even, so change / 38 is never halfway between integers
+    if (change >= 0)
+      mean = (change + ELEMENTS) / (2 * ELEMENTS);
+    else
+      mean = -((-change + ELEMENTS) / (2 * ELEMENTS));
+    left = change - 2 * ELEMENTS * mean;
+    total = 0;
+    for (int j = 0; j < 2 * ELEMENTS; j++) begin
+      pending_move[j] -= mean;
+      if (j == 0)
+        pending_move[j] -= left;
+      total += pending_move[j];
+    end
+    if (total != 0 || left > 18 || left < -18)
+      fail($sformatf("LMS reference: moves sum to %0d, remainder %0d", total, left));
+    update_pending = 1'b1;
+
+    // Coverage
+    if (pending_adapt) begin
+      if (shift == MU_FAST_SHIFT)
+        covered_adapt_fast++;
+      else
+        covered_adapt_slow++;
+      if (clipped)
+        covered_clipped++;
+      if (left != 0)
+        covered_remainder++;
+      if (mean > 0)
+        covered_mean_positive++;
+      if (mean < 0)
+        covered_mean_negative++;
+      if (segment_was_blocked[pending_segment])
+        covered_reopened++;
+      segment_was_blocked[pending_segment] = 1'b0;
+    end
+    if (enabled && moved && !blocked && (saturated[0] != saturated[1]))
+      covered_saturated_only[saturated[1]]++;
+    if (enabled && !saturated[0] && !saturated[1] && !moved && !blocked)
+      covered_movement_only++;
+    if (enabled && !saturated[0] && !saturated[1] && moved && blocked) begin
+      covered_blocked_only++;
+      segment_was_blocked[pending_segment] = 1'b1;
+    end
+    if (!enabled && !saturated[0] && !saturated[1] && moved && !blocked)
+      covered_frozen++;
+  endtask
+
+  task automatic lms_commit();
+    if (!update_pending)
+      return;
+    update_pending = 1'b0;
+    adapted_ref = pending_adapt;
+    if (pending_enabled)
+      conversions_ref++;
+    if (pending_adapt) begin
+      for (int j = 0; j < 2 * ELEMENTS; j++)
+        weight_ref[j] += pending_move[j];
+      offset_ref += pending_step;
+      adaptations_ref++;
+      last_position_ref = pending_position;
+      for (int i = SEGMENT_HOLD - 1; i > 0; i--)
+        history_ref[i] = history_ref[i-1];
+      history_ref[0] = pending_segment;
+      if (history_count < SEGMENT_HOLD)
+        history_count++;
+    end
+  endtask
+
+  function automatic logic [31:0] expected_register(input int address);
+    if (address < 2 * ELEMENTS)
+      return 32'(weight_ref[address]);
+    case (address)
+      38:      return 32'(offset_ref);
+      39:      return 32'(adaptations_ref);
+      40:      return 32'(conversions_ref);
+      41:      return {30'd0, adaptations_ref < FAST_ADAPTATIONS, adapted_ref};
+      default: return '0;
+    endcase
+  endfunction
+
+  task automatic form_codes(input bit enabled);
     longint x_a;
     longint x_b;
     real    average;
@@ -216,6 +451,7 @@ module tb_chusplit_logic;
       covered_ovr_low++;
     if (!expected_ovr && (average > 2020.0 || average < -2020.0))
       covered_near_limit++;
+    lms_form(x_a, x_b, int'($signed(expected_dout)), enabled);
 
     // Closed loop: a natural conversion lands on its input
     if (pending_natural && pending_vin[0] < 540.0 && pending_vin[0] > -540.0) begin
@@ -238,7 +474,7 @@ module tb_chusplit_logic;
     end
     pending_vin[0] = vin[0];
     pending_vin[1] = vin[1];
-    pending_natural = natural_run;
+    pending_natural = natural_run && closed_loop;
     pending = 1'b1;
     conversions++;
 
@@ -277,6 +513,7 @@ module tb_chusplit_logic;
       expected_ovr = 1'b0;
       expected_valid = 1'b0;
       last_shift = -1;
+      lms_reset();
       -> clear_records;
       form_expected();
     end else if (!running) begin
@@ -285,7 +522,14 @@ module tb_chusplit_logic;
       if (release_edges == 2)
         running = 1'b1;
       form_expected();
-    end else begin
+    end else begin : frame
+      bit enabled;
+
+      // cal_en through the DUT's two-flop synchroniser
+      enabled = cal_seen[1];
+      cal_seen[1] = cal_seen[0];
+      cal_seen[0] = cal_en;
+
       // Unresolved steps take their default at the end of the slot
       if (cycle >= 3 && cycle <= 14)
         for (int half = 0; half < 2; half++) begin
@@ -299,7 +543,7 @@ module tb_chusplit_logic;
 
       expected_valid = 1'b0;
       if (cycle == 0 && pending) begin
-        form_codes();
+        form_codes(enabled);
         expected_valid = 1'b1;
         pending = 1'b0;
       end
@@ -308,6 +552,7 @@ module tb_chusplit_logic;
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
 
       if (cycle == 15) begin
+        lms_commit();
         for (int half = 0; half < 2; half++)
           if (record[half*STEPS + order(half, STEPS - 1)] == NONE)
             covered_fallback[half*STEPS + STEPS - 1]++;
@@ -342,7 +587,7 @@ module tb_chusplit_logic;
     lo = lo_of(half);
     value = vin[half];
     for (int e = 0; e < ELEMENTS; e++)
-      value -= (real'(hi[e]) - real'(lo[e])) * element_weight(e);
+      value -= (real'(hi[e]) - real'(lo[e])) * true_weight[half*ELEMENTS + e];
     return value;
   endfunction
 
@@ -509,6 +754,36 @@ module tb_chusplit_logic;
     end
   end
 
+  // Register port, every address, away from the edges. Reads are valid from the
+  // frame's end to the end of cycle 3, while the weights rest at home, and the
+  // testbench reads in each of those four cycles.
+  int register_sweeps = 0;
+
+  task automatic check_registers();
+    longint sum;
+    logic [31:0] expected;
+    sum = 0;
+    for (int address = 0; address < 64; address++) begin
+      reg_addr = 6'(address);
+      #0.01;
+      expected = expected_register(address);
+      if (reg_data !== expected)
+        fail($sformatf("register %0d reads %0d, expected %0d in cycle %0d",
+                       address, $signed(reg_data), $signed(expected), cycle));
+      if (address < 2 * ELEMENTS)
+        sum += longint'($signed(reg_data));
+    end
+    if (sum != nominal_sum)
+      fail($sformatf("weight sum %0d, expected %0d", sum, nominal_sum));
+    register_sweeps++;
+  endtask
+
+  always @(posedge clk) begin
+    #20.0;
+    if (registers_known && (!running || cycle <= 3))
+      check_registers();
+  end
+
   // Test phases
   task automatic convert();
     @(frame_ended);
@@ -517,6 +792,34 @@ module tb_chusplit_logic;
   task automatic wait_running();
     while (!running)
       @(posedge clk);
+  endtask
+
+  // cal_en changes in the last cycle of a frame, away from its edges, so that
+  // the synchroniser decides which conversion sees it first. The task returns
+  // as that frame ends.
+  task automatic set_calibration(input bit value);
+    do begin
+      @(posedge clk);
+      #1.0;
+    end while (cycle != 15);
+    #6.0;
+    cal_en = value;
+    convert();
+  endtask
+
+  // One natural conversion with B 1.7 LSB above A
+  task automatic offset_conversion(input real vin_a, input real vin_b);
+    set_natural(vin_a, vin_b + 1.7);
+    convert();
+  endtask
+
+  task automatic offset_phase(input int count, input real low, input real high);
+    for (int n = 0; n < count; n++)
+      begin
+        real level;
+        level = random_real(low, high);
+        offset_conversion(level, level);
+      end
   endtask
 
   task automatic natural_phase(input int count, input real low, input real high);
@@ -556,6 +859,10 @@ module tb_chusplit_logic;
     for (int j = 0; j < 4 * STEPS; j++) covered_late_flip[j] = 0;
     for (int j = 0; j < 2 * STEPS; j++) covered_fallback[j] = 0;
     for (int j = 0; j < 64; j++) covered_shift[j] = 0;
+    covered_saturated_only[0] = 0;
+    covered_saturated_only[1] = 0;
+    for (int e = 0; e < 2 * ELEMENTS; e++)
+      true_weight[e] = nominal_weight(e % ELEMENTS) / 65536.0;
     covered_both[0] = 0;
     covered_both[1] = 0;
     set_natural(0.0, 0.0);
@@ -580,6 +887,77 @@ module tb_chusplit_logic;
     #0.05;
     rst_n = 1'b0;
     #200.25;
+    rst_n = 1'b1;
+    wait_running();
+
+    // Calibration on mismatched DACs: mu fast, then slow
+    set_true_weights(0.004);
+    closed_loop = 1'b0;
+    set_calibration(1'b1);
+    offset_phase(150, -540.0, 540.0);
+
+    // Halves far apart, so that e is clipped, and random decisions
+    for (int n = 0; n < 8; n++) begin
+      set_natural(0.0, 0.0);
+      natural_run = 1'b0;
+      for (int i = 0; i < STEPS; i++) begin
+        mode[i] = FORCED;
+        mode[STEPS + i] = FORCED;
+        forced_value[i] = (i == STEPS - 1 - n % 3) ^ (n % 2);
+        forced_value[STEPS + i] = (i != STEPS - 2 + n % 2) ^ (n % 2);
+        forced_delay[i] = 3.0;
+        forced_delay[STEPS + i] = 3.0;
+      end
+      convert();
+    end
+    for (int n = 0; n < 20; n++) begin
+      set_natural(0.0, 0.0);
+      natural_run = 1'b0;
+      for (int j = 0; j < 2 * STEPS; j++) begin
+        mode[j] = FORCED;
+        forced_value[j] = random_word() % 2;
+        forced_delay[j] = random_real(1.5, 25.0);
+      end
+      convert();
+    end
+
+    // From reset, one case at a time. Segments are 64 LSB wide, and after each
+    // line the four segments that adapted last are listed, newest first.
+    rst_n = 1'b0;
+    #100.0;
+    rst_n = 1'b1;
+    wait_running();
+    offset_conversion(300.0, 300.0);     // 4
+    offset_conversion(-200.0, -200.0);   // 12 4
+    offset_conversion(100.0, 100.0);     // 1 12 4
+    offset_conversion(450.0, 450.0);     // 7 1 12 4
+    offset_conversion(-3.0, -3.0);       // 15 7 1 12
+    offset_conversion(3.0, 3.0);         // segment 0 is open, but the code moved by 6 LSB only
+    offset_conversion(-40.0, -40.0);     // moved by 37 LSB, but segment 15 is blocked
+    offset_conversion(200.0, 200.0);     // 3 15 7 1
+    offset_conversion(-300.0, -300.0);   // 11 3 15 7
+    offset_conversion(400.0, 400.0);     // 6 11 3 15
+    offset_conversion(-450.0, -450.0);   // 8 6 11 3
+    offset_conversion(-40.0, -40.0);     // 15 8 6 11, open again
+    for (int n = 0; n < 3; n++)
+      offset_conversion(-40.0, -40.0);   // DC
+    offset_conversion(650.0, 0.0);       // A saturated high, segment 4
+    offset_conversion(100.0, -650.0);    // B saturated low, segment 12
+    offset_conversion(-650.0, 300.0);    // A saturated low, segment 13
+    offset_conversion(-100.0, 650.0);    // B saturated high, segment 3
+    set_calibration(1'b0);
+    offset_conversion(250.0, 250.0);     // frozen, segment 3
+    offset_phase(10, -540.0, 540.0);
+    set_calibration(1'b1);
+    offset_phase(10, -540.0, 540.0);
+    set_calibration(1'b0);
+    for (int e = 0; e < 2 * ELEMENTS; e++)
+      true_weight[e] = nominal_weight(e % ELEMENTS) / 65536.0;
+    closed_loop = 1'b1;
+
+    // Back to the nominal weights for the rest
+    rst_n = 1'b0;
+    #100.0;
     rst_n = 1'b1;
     wait_running();
 
@@ -690,6 +1068,21 @@ module tb_chusplit_logic;
         $display("HOLE shift, %0d levels, %0d changes, %0d repeats", levels, shift_changes, shift_repeats);
       end
     end
+    if (covered_adapt_fast == 0 || covered_adapt_slow == 0 || covered_clipped == 0 || covered_remainder == 0
+        || covered_mean_positive == 0 || covered_mean_negative == 0) begin
+      holes++;
+      $display("HOLE LMS update, fast %0d, slow %0d, clipped %0d, remainder %0d, mean up %0d, down %0d",
+               covered_adapt_fast, covered_adapt_slow, covered_clipped, covered_remainder,
+               covered_mean_positive, covered_mean_negative);
+    end
+    if (covered_saturated_only[0] == 0 || covered_saturated_only[1] == 0 || covered_movement_only == 0
+        || covered_blocked_only == 0 || covered_reopened == 0 || covered_frozen == 0
+        || covered_reset_after_adapt == 0) begin
+      holes++;
+      $display("HOLE LMS gates, saturated A %0d, B %0d, small move %0d, blocked %0d, reopened %0d, frozen %0d, reset %0d",
+               covered_saturated_only[0], covered_saturated_only[1], covered_movement_only, covered_blocked_only,
+               covered_reopened, covered_frozen, covered_reset_after_adapt);
+    end
     if (natural_checked < 150) begin
       holes++;
       $display("HOLE closed loop, %0d conversions", natural_checked);
@@ -717,6 +1110,16 @@ module tb_chusplit_logic;
       $display("closed_loop_checked = %0d", natural_checked);
       $display("shift_changes = %0d", shift_changes);
       $display("shift_repeats = %0d", shift_repeats);
+      $display("adaptations_fast = %0d", covered_adapt_fast);
+      $display("adaptations_slow = %0d", covered_adapt_slow);
+      $display("adaptations_clipped = %0d", covered_clipped);
+      $display("skipped_saturated_a = %0d", covered_saturated_only[0]);
+      $display("skipped_saturated_b = %0d", covered_saturated_only[1]);
+      $display("skipped_small_move = %0d", covered_movement_only);
+      $display("skipped_blocked = %0d", covered_blocked_only);
+      $display("reopened_segments = %0d", covered_reopened);
+      $display("frozen = %0d", covered_frozen);
+      $display("register_sweeps = %0d", register_sweeps);
     end
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);

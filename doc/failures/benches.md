@@ -75,3 +75,13 @@ When the noise bench moved its sampled-noise analysis onto a copy of the samplin
 Fix: the test reads the weighted sums on the copy (`xtrack_core`), on both the P and the N side, and still requires the weights of the table.
 
 Run: `make test`.
+
+## CI over its CPU with the model's rows added
+
+The calibrate row adds 60 runs, each of which characterises both halves on transistors (a weight transient of both DAC cores, a trip-point search on both comparators, .noise of the sampling network) and trains the model, about one CPU-minute each. Every convert run also characterises its own blocks for the agree row, about 38 s more. With the benches as they were, CI came to about 340 CPU-minutes on this machine, or some 150 minutes on two cores.
+
+Fix: the convert deck takes `xtrtol=12` (7 before), the power deck `xtrtol=25`, the offset ramp 12 strobes of 2 mV, and the sample record 32 points with the input in bin 15. xtrtol=25 was tried first on convert: a run took 190 s instead of 320 s, but 4 of 11 levels moved one half by one code step against xtrtol=7, and with the model beside it the agree figure read 0.88 to 0.94 LSB at 7 of 8 levels at slow, where the noiseless model had matched xtrtol=7 exactly. Such a move comes from a decision within a fraction of an LSB of its threshold that the truncation error flips. At xtrtol=12 the model matched the transistor codes exactly at -0.51, -0.83, -1.15 and 0.13 V at slow, the levels that had moved, and a deck took 277 s against about 330 s at xtrtol=7 under the same load. The power deck read 145.35 uW at xtrtol=25 against 145.5 uW. The 12-strobe ramp adds 0.58 mV rms of rounding to the offsets (against 0.35 mV), which can only raise the sigma; two samples at typical both read -0.89 mV, against -1.65 and -0.55 mV with the 20-strobe ramp, each within one step. The 32-point record read 99.9 dB SFDR at typical, against 96.6 dB with 64 points in bin 31.
+
+Tried and dropped: 0.2 ns steps in decide's measured run (no less CPU, and 0.08 ns slower at slow, -40 C), KLU, bypass and Gear integration in the characterisation's weight transient (each slower), 1 ns edges there (the same time), fewer .noise points in the sampled-noise deck (its time is in the operating point), and `trtol`, which XSPICE overrides.
+
+Run: `signoff sim` of convert (xtrtol=25 at 8 levels each at typical and slow in copies of the deck, xtrtol=12 at 4 levels at slow), offset (two samples at typical), sample and power at typical, decide at slow with 0.2 ns steps, and the characterisation decks at typical and slow with each variant.
