@@ -155,13 +155,13 @@ The LMS, the real-number model, the block characterisation and the logic's flow 
    * - M1
      - The first LMS and code unit worked in parallel: 38 weight adders, two 19-input code sums and a 42-way read mux, about 19 000 cells and 0.147 mm2 of cell area, five times one half's DAC core, and more than an hour of CPU in the stock flow.
      - serious
-     - A serial datapath whose weights rotate past one adder a lane, in each half's decision order, with the same update rule and timing of the codes.
-     - the flow rows and the logic's area; ``tests/rtl/tb_chusplit_logic.sv`` against its reference of the update.
+     - A serial datapath whose weights rotate past one adder a lane, in each half's decision order, with the same update rule and timing of the codes: 7 683 mapped cells and 0.083 mm2. That is still too large for the stock flow within CI's CPU, so the flow rows stand in ``signoff/pending``.
+     - ``make rtl-synth``; ``tests/rtl/tb_chusplit_logic.sv`` against its reference of the update; the flow rows, once the flow fits.
    * - M2
      - Each step latch, written as a clear by track and a set by the comparator, synthesised to a D latch whose data input rose as its enable closed when track fell. In the routed netlist's simulation both latches of nearly every step set at the start of a conversion (4 264 cases in 164 conversions, every code wrong). RTL simulation cannot see it, and static timing does not.
      - serious
      - Each step holds a set-only flip-flop clocked by its own set condition and cleared by track, so no data input races an enable.
-     - the flow script's gate-level simulation of the routed netlist, which fails the flow on any step driven hi and lo at once or any code more than 4 LSB off.
+     - ``flow/activity_tb.sv``, the flow script's gate-level testbench, which fails on any step driven hi and lo at once or any code more than 4 LSB off. It was run by hand on the stock flow's synthesised netlist (164 codes, none off); in CI it waits for the flow rows.
    * - M3
      - The whole-circuit deck kept its own ``.param vin``, which in the command bench came after the run's header and won: every level converted 0.47 V.
      - serious

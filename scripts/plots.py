@@ -47,7 +47,7 @@ def plot_convert(spec, output):
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("code minus input (LSB)")
-    axis.set_title("convert: transistors (DAC core, comparator extracted) and model (dots), nominal weights", fontsize=9)
+    axis.set_title("convert: extracted transistors (lines) and model (dots), nominal weights", fontsize=9)
     axis.legend(fontsize=7, ncol=3)
     axis.grid(alpha=0.3)
     figure.tight_layout()

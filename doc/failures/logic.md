@@ -31,3 +31,19 @@ Run: `make rtl-test-verilator` before the change.
 Fix: the testbench checks the XOR reduction of the outputs against `1'bx` instead.
 
 Run: the planted-bug runs of tests/test_rtl.py with Icarus 13.
+
+## A parallel LMS five times the size of a half's DAC
+
+The first LMS updated all 38 weights at once, and the code unit summed both halves' 19 weights in one cycle, so the logic held 38 weight adders, two 19-input sums and a 42-way register mux. Yosys gave 19 232 cells, and a mapping to sky130_fd_sc_hd 18 506 cells and 0.146 mm2, five times the drawn DAC core of a half. The stock flow on the logic before the LMS (2 326 cells) had already taken 11.8 CPU-minutes, most of it in pin access and detailed routing.
+
+Fix: the weights now rotate in three lanes of 13 words, each in its half's decision order, past one adder a lane, and each word takes the previous conversion's move as it leaves the head. The codes keep their timing and the update rule is the same (the RTL testbench's reference of the update passes unchanged). The mapped logic is 7 683 cells and 0.083 mm2, half of it the 1 537 flip-flops. That is still too large for the flow within CI's CPU (see `doc/flow.md`); clock-gating the lanes (about 1 000 enable multiplexers) and narrower running sums are the next cuts.
+
+Run: `make rtl-synth` and a Yosys and ABC mapping to the typical Liberty, before and after.
+
+## Step latches that race their own clear
+
+Each step latch was written as a clear by track and a set by the comparator (`if (track) held = 0; else if (open && dp && !held_lo) held = 1;`). Yosys mapped it to a plain D latch whose data is the inverse of track and whose enable is track or the set condition. When track fell, the data rose one gate before the enable closed, so the latch kept a 1: in the routed netlist's simulation both latches of nearly every step set at the start of each conversion (4 264 cases in 164 conversions, every code wrong). The RTL simulation and the transistor benches, which run the RTL, could not see it, and static timing does not.
+
+Fix: each step is now a set-only flip-flop, clocked by its own set condition with its data tied high and cleared by track (dfrtp cells), so no data input races an enable. The stock flow's synthesised netlist then converts every code in the flow's own gate-level testbench.
+
+Run: `flow/activity_tb.sv` under Icarus on the routed netlist before the fix and on the synthesised netlist after it.
