@@ -16,8 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import sndr  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "build" / "model" / "obj" / "Vchusplit_model_bench"
+MODEL = characterise.MODEL
 TRAINING_CONVERSIONS = 250000
 
 

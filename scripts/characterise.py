@@ -14,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import codes  # noqa: E402
 import weights  # noqa: E402
 
-TABLE = Path(__file__).resolve().parents[1] / "spice" / "weights.toml"
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "spice" / "weights.toml"
+MODEL = ROOT / "build" / "model" / "obj" / "Vchusplit_model_bench"
 LSB_V = 2.4 / 1024
 HALVES = ("a", "b")
 ELEMENTS = 19

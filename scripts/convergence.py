@@ -13,10 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import sndr  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "build" / "model" / "obj" / "Vchusplit_model_bench"
+MODEL = characterise.MODEL
 LENGTHS = (0, 1000, 3000, 10000, 30000, 100000, 250000)
 
 

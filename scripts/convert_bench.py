@@ -20,7 +20,7 @@ import codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "convert.sp"
-MODEL = ROOT / "build" / "model" / "obj" / "Vchusplit_model_bench"
+MODEL = characterise.MODEL
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -66,13 +66,7 @@ def run_deck(deck_path, directory, header, netlist):
     if clash:
         raise BenchError(f"{deck_path} sets {', '.join(sorted(clash))}, which the run's header sets")
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-    run = Path(directory) / "run.sp"
-    run.write_text(text)
-    with open(Path(directory) / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", run.name], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise BenchError(f"ngspice failed on {run} (exit {status}), see run.log")
+    characterise.run_deck(directory, "run", text)
     log_text = (Path(directory) / "run.log").read_text()
     if "failed to load simulation binary" in log_text:
         raise BenchError("d_cosim could not load the logic, see run.log")
