@@ -85,3 +85,19 @@ Fix: the convert deck takes `xtrtol=12` (7 before), the power deck `xtrtol=25`, 
 Tried and dropped: 0.2 ns steps in decide's measured run (no less CPU, and 0.08 ns slower at slow, -40 C), KLU, bypass and Gear integration in the characterisation's weight transient (each slower), 1 ns edges there (the same time), fewer .noise points in the sampled-noise deck (its time is in the operating point), and `trtol`, which XSPICE overrides.
 
 Run: `signoff sim` of convert (xtrtol=25 at 8 levels each at typical and slow in copies of the deck, xtrtol=12 at 4 levels at slow), offset (two samples at typical), sample and power at typical, decide at slow with 0.2 ns steps, and the characterisation decks at typical and slow with each variant.
+
+## A command bench that converted one level at every level
+
+When the convert bench became a command, it wrote its deck with the run's header ahead of the deck's own lines. The deck still set `.param vin=0.47`, which came later and won over the header's level, so all 24 runs converted 0.47 V and the convert rows read 14 to 68 % FS everywhere but at that level.
+
+Fix: the deck takes vin from the header alone, and the command fails on any deck that sets a parameter that the header sets (`tests/test_characterise.py`).
+
+Run: `signoff sim signoff/chusplit.toml convert` on a copy, three levels at typical.
+
+## d_cosim that loaded nothing and a run that passed
+
+In the same first command bench the whole-circuit testbench named its d_cosim library through `$ROOT`, which only signoff's deck handling expands. ngspice printed "failed to load simulation binary" and still exited 0, with the logic's outputs at the bridges' undefined level, so the codes read at neither rail.
+
+Fix: the command inlines that include with the project's path, and fails on that message. `scripts/codes.py` already rejects a bit at neither rail.
+
+Run: `signoff sim signoff/chusplit.toml convert --corner typical --at vin=0.47`.
